@@ -1,0 +1,90 @@
+#!/usr/bin/env python3
+"""Meanta output noise bench"""
+
+import math
+import os
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+
+from meanta import ngspice, noise  # noqa: E402
+
+
+def main():
+    root = pathlib.Path(__file__).resolve().parents[1]
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    temp_c = float(os.environ["SIGNOFF_TEMP"])
+    sheet = noise.SHEET_OHMS[os.environ.get("SIGNOFF_RES", "typ")]
+
+    # Measure the filter resistor at the corner
+    print("noise: filter resistance at the corner", flush=True)
+    deck = folder / "resistor.sp"
+    deck.write_text(f"""* filter resistor at the corner
+.include {header}
+.include {netlist}
+vacross top 0 10m
+xfilter top bottom 0 gate_filter
+vsense bottom 0 0
+.control
+set num_threads=1
+op
+let resistance = 0.01 / i(vsense)
+print resistance
+.endc
+.end
+""")
+    resistance = ngspice.figure(ngspice.run(deck, folder), "resistance") * noise.tempco_factor(temp_c, sheet)
+
+    # Run .noise, then the transfer from a current across the filter resistor, code 255, OUT held at 0.9 V
+    print("noise: .noise and resistor transfer at code 255", flush=True)
+    deck = folder / "noise.sp"
+    codes = "\n".join(f"vcode{bit} sc{bit} 0 {{vdd}}" for bit in range(8))
+    deck.write_text(f"""* output noise at code 255
+.include {header}
+.include {netlist}
+.include {root}/benches/macro.spice
+{codes}
+vhold out 0 0.9
+hsense sense 0 vhold 1
+iinject xdut.gref xdut.gline dc 0 ac 1
+vinput input 0 dc 0 ac 1
+rinput input 0 1k
+.control
+set num_threads=1
+noise v(sense) vinput dec 10 1 100k
+setplot noise1
+wrdata {folder}/onoise.txt onoise_spectrum
+ac dec 10 1 100k
+wrdata {folder}/transfer.txt mag(v(sense))
+.endc
+.end
+""")
+    ngspice.run(deck, folder)
+    frequencies, onoise = noise.read_sweep(folder / "onoise.txt")
+    transfer_frequencies, transfer = noise.read_sweep(folder / "transfer.txt")
+
+    # Add the resistor's term at each reported frequency
+    figures = {}
+    for frequency, name in ((1e3, "1khz"), (10.0, "10hz")):
+        simulated = noise.at_frequency(frequencies, onoise, frequency)
+        gain = noise.at_frequency(transfer_frequencies, transfer, frequency)
+        figures[f"in_{name}_pa"] = noise.with_resistor(simulated, gain, resistance, temp_c) * 1e12
+        figures[f"devices_{name}_pa"] = simulated * 1e12
+        figures[f"filter_{name}_pa"] = math.sqrt(noise.resistor_current_psd(resistance, temp_c)) * gain * 1e12
+
+    # The configured netlists are the schematics until a block is drawn
+    figures["in_1khz_schematic_pa"] = figures["in_1khz_pa"]
+    figures["filter_mohm"] = resistance / 1e6
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (RuntimeError, KeyError, ValueError) as error:
+        print(f"noise: {error}", file=sys.stderr)
+        sys.exit(1)

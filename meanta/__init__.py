@@ -1,0 +1,1 @@
+"""Meanta DAC macro."""

@@ -1,0 +1,35 @@
+"""Deck text of the full-scale bench"""
+
+import importlib.util
+import pathlib
+import re
+
+import pytest
+
+path = pathlib.Path(__file__).resolve().parents[1] / "benches" / "fullscale.py"
+spec = importlib.util.spec_from_file_location("fullscale", path)
+fullscale = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(fullscale)
+
+
+def test_trim_header_moves_to_trim_conditions():
+    print("ss header at -20 C, 1.62 V moved to 27 C, 1.8 V")
+    text = ".lib something ss\n.temp -20\n.param vdd=1.62\n.param other=3\n"
+    moved = fullscale.trim_header(text)
+    assert ".temp 27\n" in moved and ".param vdd=1.8\n" in moved
+    assert "-20" not in moved and "1.62" not in moved and ".param other=3" in moved
+
+
+@pytest.mark.parametrize("text", [".param vdd=1.62\n", ".temp 85\n", ".temp 85\n.temp 27\n.param vdd=1.8\n"])
+def test_trim_header_refuses_other_headers(text):
+    with pytest.raises(RuntimeError):
+        fullscale.trim_header(text)
+
+
+def test_sweep_prints_every_trim_code_once():
+    print("one full_scale line for each of the 32 trim codes, in order")
+    lines = fullscale.sweep_control().splitlines()
+    assert lines[0] == "dc vtrimcode 0 31 1"
+    picked = [re.fullmatch(r"let value = current\[(\d+)\]", line)[1] for line in lines[2::2]]
+    printed = [re.fullmatch(r'echo "full_scale_(\d+) = \$&value"', line)[1] for line in lines[3::2]]
+    assert picked == printed == [str(code) for code in range(32)]

@@ -1,0 +1,85 @@
+# Meanta
+
+Meanta is an 8-bit current-sinking DAC hard macro on SKY130. It cancels ambient light at the transimpedance-amplifier input of a wearable PPG front end, so its current noise and full-scale error land directly in the optical signal. Full scale is 8.00 uA at code 255 (1 LSB = 31.4 nA), set by a 1.00 uA reference from the host and a 5-bit production trim. The macro runs from 1.62 to 1.98 V over -20 to 85 C, and every device is nfet_01v8 or pfet_01v8 with res_xhigh_po and cap_mim_m3_1 from the kit.
+
+## Design
+
+```
+                  VDD                                                   VDD = dump
+                   |                                                      ^
+ IREF ---> mirror_trim ---I_t (PMOS fold)--> reference --gref-- gate_filter --gline--> dac_array ---> OUT
+ (1 uA in)   NMOS  ^                          (32 cells)         (R, C)                  ^    ^        (TIA, 0.9 V)
+             trim  TRIM[4:0]                                                            |    |
+                   +---I_b (1.5 I_t)---> bias_cascode ---------vcas---------------------+    |
+ CODE[7:0] ----------------------------> switch_driver (x8) ---------d, db-------------------+
+```
+
+The 1 uA from the host enters an NMOS input diode of 66 units. Its copies, a base branch of 54 units and binary branches of 1, 2, 4, 8 and 16 units, sum to I_t = IREF (54 + k) / 66 for trim code k. Each copy unit sits behind an identical steering pair, so a cleared bit sends its current to VDD and every branch node stays put. A cascoded PMOS mirror folds I_t into the reference, 32 unit cells placed in the array, and sources 1.5 I_t into the bias diode.
+
+The array cell is a unit source M2 (three W 0.42 um, L 18.3 um segments in series, because the kit's models stop at L 20.2 um), a cascode M4 and an NMOS switch pair that steers 31.4 nA to OUT or to VDD. The cascode gate comes from the high-swing bias diode M5, sized just below a quarter of the W/L of the 32-cell reference and fed 1.5 times its current. M2 then runs about 0.1 V above its saturation voltage at every corner, and the cell's output resistance approaches gm ro^2 down to 0.55 V at OUT. A 180 MOhm res_xhigh_po and 70 pF of MIM filter the gate line (corner near 9 Hz), which sets the output noise at 1 kHz. The switch drivers skew their last stages so that the complementary gates cross high and one switch of a pair always conducts.
+
+## Results
+
+Every figure below comes from `signoff sim signoff/meanta.toml BENCH` on this design, with the leaf cells simulated as their xschem netlists (schematic, with junction areas and estimated wire loads). Nothing is drawn or extracted yet, and the behavioural model is not built, so the rows that the specification takes from an extracted layout are so far judged on the schematic, and the model rows stand open in `signoff/pending`. Worst means the worst of the corners tt, ss_cold (ss, 1.62 V, -20 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C), or of 30 fixed-seed mismatch samples at tt where a row says so.
+
+| Row of the specification | Limit | Worst | Where | Bench |
+|---|---|---|---|---|
+| Main function, codes 0, 1, 2, 4 ... 64, 127, 128, 255 | 1 LSB | 0.0097 LSB | ff_hot | codes |
+| Full scale after trim, code 255, OUT at 0.9 V | 7.88 to 8.12 uA | 7.960 uA (trim code 12) | ss_cold | fullscale |
+| Output noise at 1 kHz, code 255 | 4 pA/rtHz | 2.12 pA/rtHz | ff_hot | noise |
+| Compliance, OUT 0.55 to 1.4 V | 0.5% | 0.014% | ff_hot | compliance |
+| V_DS2 - V_DSAT2 of the MSB cell at OUT = 0.55 V | 50 mV (design target) | 104 mV | ss_cold | compliance |
+| Major-carry DNL, 30 samples | 0.8 LSB | 0.38 LSB | tt | carry |
+| Settling, 0 to 255, to 0.5 LSB of the DC value | 3 us | 1.32 us | ff_hot | step |
+| Supply current at code 0, dump included | 24 uA | 13.0 uA | tt | step |
+| Supply current at code 255 | 24 uA | 5.0 uA | tt | step |
+| Trim span below and above the middle | 22% | 22.27% | ss_cold | trim |
+| Trim step | 1.5% | 1.448% | ff_hot | trim |
+| Trim step, 30 samples (own row) | 1.5% | 1.493% | tt | trim |
+| Trim span, 30 samples (own row) | 22% | 22.09% | tt | trim |
+| Endpoint INL before and after trim, model agreement | 1 LSB, 1% | not built | | model |
+| Noise at 10 Hz (stretch) | 15 pA/rtHz | 143 pA/rtHz, unmet | ff_hot | noise |
+| DNL over all codes (stretch) | 0.5 LSB | not built | | model |
+
+The noise bench adds the filter resistor's 4kT/R by an AC injection across it, because the kit's res_xhigh_po body is silent in .noise, and it applies the kit's temperature coefficient, which ngspice drops. At ff_hot that term is 1.40 pA/rtHz of the 2.12.
+
+The 10 Hz noise is a stretch row of the specification. The filter does not attenuate there, and meeting it would need about 16 times the filter's sqrt(R) C.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| VDD | supply | 1.62 to 1.98 V, also the dump node |
+| VSS | ground | |
+| IREF | analog input | 1.00 uA sourced in by the host, sits near 0.93 V |
+| CODE[7:0] | input | DAC code, CODE[7] is the MSB, static CMOS levels |
+| TRIM[4:0] | input | full-scale trim code, TRIM[4] is the MSB, static |
+| OUT | analog output | sinks the DAC current, compliance 0.55 to 1.4 V |
+
+## Using the project
+
+You need the SKY130 PDK at `$PDK_ROOT`, ngspice, xschem, Python 3 with numpy and pytest, and `signoff`, the sign-off command that this project relies on. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+
+| Command | What it does |
+|---|---|
+| `make` | netlists the leaf cells from their xschem schematics, checks the typed array netlist against its generator, and runs the main job: the codes testbench at typical, which prints `error_lsb` |
+| `make test` | runs the Python tests and `signoff run signoff/meanta.toml`, the whole sign-off |
+
+`.ci/run` installs what these use and calls `make test`.
+
+## Production trim
+
+`meanta/trim.py` holds the tester's procedure. It waits 200 ms after power-up and 100 ms after each trial code, because the gate line settles with a time constant of 14 to 17 ms. It searches the five bits from the MSB, measures the result and its upper neighbour, and keeps the one nearer 8.00 uA. A reading that is missing, not finite or outside 4 to 14 uA fails the part, and so does a search that ends on code 0 or 31 without bracketing the target. The chosen code is re-measured and must lie within 8.00 uA +/-1.1% before it is programmed. A failed part raises `TrimError`, and nothing is programmed for it. The procedure takes the tester's `measure`, `apply`, `program` and `wait` as callbacks.
+
+## Layout of the repository
+
+| Path | Content |
+|---|---|
+| `cells/` | xschem schematics and symbols of the leaf cells |
+| `spice/meanta.spice` | the top level, hand-written SPICE |
+| `spice/dac_array.spice` | the current array, typed by `spice/dac_array.py` |
+| `benches/` | ngspice testbenches and the two command benches (`fullscale.py`, `noise.py`) |
+| `meanta/` | the trim procedure and the measurement code of the command benches |
+| `tests/` | pytest tests, their cases in `tests/cases/` and planted faults in `tests/faults/` |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `doc/` | the design review and the notes on design failures |

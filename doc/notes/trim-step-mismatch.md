@@ -1,0 +1,13 @@
+# Trim step broken by unit mismatch
+
+## Failure
+
+With the first trim mirror, whose units were the array's three-segment device, the trim bench passed without mismatch (worst step 1.459% at tt) but failed over 30 fixed-seed samples at tt: the worst step was 1.644%, and 24 of 30 samples exceeded 1.5%.
+
+## Cause
+
+The carry from trim code 15 to 16 turns 15 units off and 16 on, so its random error is sqrt(31) times a unit's. A unit of 23 um² at 15 nA matches to about 1.2% (40 devices, tt_mm), which is 6% of a step, while the nominal step of 1.46% left only 2.7% of a step below the limit.
+
+## Fix
+
+Two changes work together. Every trim unit is now 21 segments in series (W/L 1/915), which raises its overdrive to about 0.35 V and its matching to about 0.23%. The base branch grew from 53 to 54 units and the input diode from 65 to 66, which lowers the nominal step to 1.44% and keeps the span at 22.3%. The 30 samples then give a worst step of 1.493% and a worst span of 22.09% (trim bench, schematic, tt). The margins are thin, so the step and span rows with mismatch are kept in the configuration. The larger units also put IREF near 0.93 V, so the PMOS fold's mirror devices became W 8 um, L 2 um in weak inversion to keep the copies' drains at 0.49 V or more at ss_cold.
