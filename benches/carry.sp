@@ -2,21 +2,9 @@
 
 .include macro.spice
 
-* TIA input: 0.9 V through 10 kOhm, 20 pF across. vsense reads the current that reaches the amplifier.
-vtia tia 0 0.9
-vsense tia sense 0
-rtia sense out 10k
-ctia out tia 20p
+.include tia.spice
 
-* Code sources, set by the control block
-vcode7 sc7 0 {vdd}
-vcode6 sc6 0 {vdd}
-vcode5 sc5 0 {vdd}
-vcode4 sc4 0 {vdd}
-vcode3 sc3 0 {vdd}
-vcode2 sc2 0 {vdd}
-vcode1 sc1 0 {vdd}
-vcode0 sc0 0 {vdd}
+.include code255.spice
 
 .control
 set num_threads=1

@@ -2,11 +2,7 @@
 
 .include macro.spice
 
-* TIA input: 0.9 V through 10 kOhm, 20 pF across. vsense reads the current that reaches the amplifier.
-vtia tia 0 0.9
-vsense tia sense 0
-rtia sense out 10k
-ctia out tia 20p
+.include tia.spice
 
 * Code sequence, one step every 2.5 us: 0 1 2 4 8 16 32 64 127 128 255.
 * DC value is code 255 for the reference operating point; the transient starts at code 0.

@@ -26,12 +26,11 @@ def trim_header(text):
 
 
 def deck_text(header, netlist, root, control):
-    codes = "\n".join(f"vcode{bit} sc{bit} 0 {{vdd}}" for bit in range(8))
     return f"""* full scale at code 255, OUT held at 0.9 V
 .include {header}
 .include {netlist}
 .include {root}/benches/macro.spice
-{codes}
+.include {root}/benches/code255.spice
 vhold out 0 0.9
 .control
 set num_threads=1
@@ -43,9 +42,9 @@ set num_threads=1
 
 def sweep_control():
     """Control lines that print the full scale of every trim code as full_scale_K = uA."""
-    lines = ["dc vtrimcode 0 31 1", "let current = -i(vhold) * 1e6"]
+    lines = []
     for code in range(TRIM_MAX + 1):
-        lines += [f"let value = current[{code}]", f'echo "full_scale_{code} = $&value"']
+        lines += [f"alter vtrimcode dc={code}", "op", "let current = -i(vhold) * 1e6", f'echo "full_scale_{code} = $&current"']
     return "\n".join(lines)
 
 

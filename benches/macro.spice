@@ -8,20 +8,7 @@
 vdd vdd 0 {vdd}
 iref vdd iref 1u
 
-* Trim code held as volts on trimcode and decoded into the five pin levels
-vtrimcode trimcode 0 {trim}
-btrim4 st4 0 v={vdd}*(floor((v(trimcode)+0.5)/16)-2*floor((v(trimcode)+0.5)/32))
-btrim3 st3 0 v={vdd}*(floor((v(trimcode)+0.5)/8)-2*floor((v(trimcode)+0.5)/16))
-btrim2 st2 0 v={vdd}*(floor((v(trimcode)+0.5)/4)-2*floor((v(trimcode)+0.5)/8))
-btrim1 st1 0 v={vdd}*(floor((v(trimcode)+0.5)/2)-2*floor((v(trimcode)+0.5)/4))
-btrim0 st0 0 v={vdd}*(floor(v(trimcode)+0.5)-2*floor((v(trimcode)+0.5)/2))
-
-* trim pins through 1 kOhm
-rtrim4 st4 trim4 1k
-rtrim3 st3 trim3 1k
-rtrim2 st2 trim2 1k
-rtrim1 st1 trim1 1k
-rtrim0 st0 trim0 1k
+.include trim_pins.spice
 
 * code pins through 1 kOhm, driven from sc0 to sc7 by the testbench
 rcode7 sc7 code7 1k
@@ -38,5 +25,5 @@ xdut vdd 0 iref code7 code6 code5 code4 code3 code2 code1 code0 trim4 trim3 trim
 * The filter's res_xhigh_po can settle on a false operating point, so both ends are seeded.
 .nodeset v(xdut.gref)=0.74 v(xdut.gline)=0.74
 
-* The PMOS fold converges only by gmin stepping from a cold start, so its input node is seeded too.
-.nodeset v(xdut.xtrim.fold)={vdd-1.1}
+* Newton's method finds the mirror and fold from a cold start only by gmin stepping, so their nodes are seeded too.
+.nodeset v(iref)=0.93 v(xdut.vcas)=1.03 v(xdut.xtrim.fold)={vdd-1.1} v(xdut.xtrim.pcas)={vdd-1.15}

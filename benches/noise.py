@@ -41,12 +41,11 @@ print resistance
     # Run .noise, then the transfer from a current across the filter resistor, code 255, OUT held at 0.9 V
     print("noise: .noise and resistor transfer at code 255", flush=True)
     deck = folder / "noise.sp"
-    codes = "\n".join(f"vcode{bit} sc{bit} 0 {{vdd}}" for bit in range(8))
     deck.write_text(f"""* output noise at code 255
 .include {header}
 .include {netlist}
 .include {root}/benches/macro.spice
-{codes}
+.include {root}/benches/code255.spice
 vhold out 0 0.9
 hsense sense 0 vhold 1
 iinject xdut.gref xdut.gline dc 0 ac 1

@@ -27,9 +27,10 @@ def test_trim_header_refuses_other_headers(text):
 
 
 def test_sweep_prints_every_trim_code_once():
-    print("one full_scale line for each of the 32 trim codes, in order")
+    print("one operating point and one full_scale line for each of the 32 trim codes, in order")
     lines = fullscale.sweep_control().splitlines()
-    assert lines[0] == "dc vtrimcode 0 31 1"
-    picked = [re.fullmatch(r"let value = current\[(\d+)\]", line)[1] for line in lines[2::2]]
-    printed = [re.fullmatch(r'echo "full_scale_(\d+) = \$&value"', line)[1] for line in lines[3::2]]
-    assert picked == printed == [str(code) for code in range(32)]
+    assert len(lines) == 4 * 32
+    applied = [re.fullmatch(r"alter vtrimcode dc=(\d+)", line)[1] for line in lines[0::4]]
+    printed = [re.fullmatch(r'echo "full_scale_(\d+) = \$&current"', line)[1] for line in lines[3::4]]
+    assert lines[1::4] == ["op"] * 32
+    assert applied == printed == [str(code) for code in range(32)]

@@ -25,18 +25,18 @@ Every figure below comes from `signoff sim signoff/meanta.toml BENCH` on this de
 | Row of the specification | Limit | Worst | Where | Bench |
 |---|---|---|---|---|
 | Main function, codes 0, 1, 2, 4 ... 64, 127, 128, 255 | 1 LSB | 0.0097 LSB | ff_hot | codes |
-| Full scale after trim, code 255, OUT at 0.9 V | 7.88 to 8.12 uA | 7.960 uA (trim code 12) | ss_cold | fullscale |
+| Full scale after trim, code 255, OUT at 0.9 V | 7.88 to 8.12 uA | 7.962 uA (trim code 12) | ss_cold | fullscale |
 | Output noise at 1 kHz, code 255 | 4 pA/rtHz | 2.12 pA/rtHz | ff_hot | noise |
 | Compliance, OUT 0.55 to 1.4 V | 0.5% | 0.014% | ff_hot | compliance |
 | V_DS2 - V_DSAT2 of the MSB cell at OUT = 0.55 V | 50 mV (design target) | 104 mV | ss_cold | compliance |
 | Major-carry DNL, 30 samples | 0.8 LSB | 0.38 LSB | tt | carry |
-| Settling, 0 to 255, to 0.5 LSB of the DC value | 3 us | 1.32 us | ff_hot | step |
-| Supply current at code 0, dump included | 24 uA | 13.0 uA | tt | step |
-| Supply current at code 255 | 24 uA | 5.0 uA | tt | step |
+| Settling, 0 to 255, to 0.5 LSB of the DC value | 3 us | 1.33 us | ff_hot | settle |
+| Supply current at code 0, dump included | 24 uA | 13.0 uA | tt | supply |
+| Supply current at code 255 | 24 uA | 5.0 uA | tt | supply |
 | Trim span below and above the middle | 22% | 22.27% | ss_cold | trim |
-| Trim step | 1.5% | 1.448% | ff_hot | trim |
-| Trim step, 30 samples (own row) | 1.5% | 1.493% | tt | trim |
-| Trim span, 30 samples (own row) | 22% | 22.09% | tt | trim |
+| Trim step | 1.5% | 1.439% | ff_hot | trim |
+| Trim step, 30 samples, trim mirror alone (project row) | 1.5% | 1.492% | tt | trim_block |
+| Trim span, 30 samples, trim mirror alone (project row) | 22% | 22.13% | tt | trim_block |
 | Endpoint INL before and after trim, model agreement | 1 LSB, 1% | not built | | model |
 | Noise at 10 Hz (stretch) | 15 pA/rtHz | 143 pA/rtHz, unmet | ff_hot | noise |
 | DNL over all codes (stretch) | 0.5 LSB | not built | | model |

@@ -10,4 +10,4 @@ The current was read in the 0.9 V source of the TIA model, which carries the 20 
 
 ## Fix
 
-The transient benches use Gear integration, and they read the current through the 10 kOhm resistor, which is the current that reaches the amplifier. The same step then settles in 0.62 us at tt and 1.33 us at ff_hot (step bench, schematic).
+The transient benches use Gear integration, and they read the current through the 10 kOhm resistor, which is the current that reaches the amplifier. The same step then settles in 1.29 to 1.33 us over the three corners (step bench, schematic), close to the 1.25 us that the load's 200 ns time constant alone gives.

@@ -2,12 +2,12 @@
 
 ## Failure
 
-At ff_hot almost every operating point of the whole macro went through dynamic gmin stepping, which made one DC trim sweep take minutes. Operating points converged, and the figures were right, but slowly.
+At ff_hot almost every operating point of the whole macro went through dynamic gmin stepping, and after the trim mirror grew to 21-segment units the same happened at tt. Operating points converged and the figures were right, but one DC sweep took minutes, and two runs of the same compliance bench differed by 0.015% of full scale, depending on the path that gmin stepping took.
 
 ## Cause
 
-The PMOS fold is a low-voltage cascode whose mirror gate hangs on the cascode's drain. From a cold start, Newton's method does not find that loop's solution at 27 C and above. The mirror alone shows it, and a .nodeset on the fold node removes it. A first guess blamed the trim branches that collapse when their bit is cleared; steering them to VDD did not change the convergence, but it was kept, because it holds every branch node and the load on IREF the same at every trim code.
+From a cold start, Newton's method does not find the solution of the input mirror and the PMOS fold, a low-voltage cascode whose mirror gate hangs on the cascode's drain. The mirror alone shows it at 27 C and above, and seeding the fold node removes it there. A first guess blamed the trim branches that collapse when their bit is cleared. Steering them to VDD did not change the convergence, but it was kept, because it holds every branch node and the load on IREF the same at every trim code.
 
 ## Fix
 
-Every testbench seeds the fold node at VDD - 1.1 V. ff_hot then needs no gmin stepping. At ss_cold the whole macro still steps gmin in most operating points, while the mirror alone does not, so another loop is involved there. This costs simulation time only.
+Every testbench seeds IREF, vcas, the fold node and the fold's cascode gate with .nodeset, and the sign-off configuration sets reltol to 1e-4. The operating point of the whole macro then converges without gmin stepping at tt and ff_hot. The trim benches step the code through separate operating points, which converge from the seeds, where a DC sweep stepped gmin at every code. Two cases still step gmin: the points of a DC sweep at ss_cold, and every operating point drawn with the mismatch models. This costs simulation time only, and it is why the trim rows with mismatch run on the trim mirror alone.
