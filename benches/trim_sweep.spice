@@ -4,18 +4,17 @@
 set num_threads=1
 
 * Step the trim code through its range. Separate operating points converge from the seeds,
-* where a DC sweep falls back to gmin stepping at every code.
+* where a DC sweep falls back to gmin stepping at every code. The vectors live in the const
+* plot, which every operating point's plot reads and writes through.
 let currents = vector(32)
 let code = 0
 while code < 32
   alter vtrimcode dc=$&code
   op
-  let current = i(vmeasure)
-  set current = "$&current"
-  setplot const
-  let currents[code] = $current
+  let currents[code] = i(vmeasure)
   let code = code + 1
 end
+setplot const
 
 * Span either side of the middle and the largest step
 let middle = (currents[15] + currents[16]) / 2

@@ -71,4 +71,4 @@ The plan was reviewed twice before design work by reviewers who had only the spe
      - The nominal trim step is 1.46% against 1.5%, and the carry from code 15 to 16 toggles 31 units, so unit mismatch of about 0.9% makes the worst step exceed the limit in most parts.
      - serious
      - Each trim unit is now 21 W 0.42 um, L 18.3 um segments in series, with V_ov near 0.35 V and about 0.23% current matching where the array's unit has 1.2%. The base grew from 53 to 54 units and the input diode from 65 to 66, so the nominal step is 1.44% and the span 22.3%. The trim mirror's gate area grows to about 0.027 mm², so the macro's area budget rises from 0.1 to about 0.13 mm².
-     - The trim mirror alone with 30 samples at tt (trim_block bench), rows trim_step_mismatch (worst 1.492%, where the first design gave 1.644% with 24 of 30 samples over) and the two span rows (worst 22.13%). The whole macro over the same samples gave 1.493% and 22.09%.
+     - The trim mirror alone with 30 samples at tt (trim_block bench), rows trim_step_mismatch (worst 1.491%, where the first design gave 1.644% with 24 of 30 samples over) and the two span rows (worst 22.13%). The whole macro over the same samples gave 1.493% and 22.09%.

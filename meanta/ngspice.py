@@ -8,14 +8,16 @@ import subprocess
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
 
-def run(deck, folder):
-    """Run a deck in batch mode and return its log. Any error fails the run."""
+def run(deck, folder, may_fail=()):
+    """Run a deck in batch mode and return its log. Any error fails the run, but a failed measure named in may_fail."""
     folder = pathlib.Path(folder)
     log = folder / (pathlib.Path(deck).stem + ".log")
     done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=folder)
     text = done.stdout + done.stderr
     log.write_text(text)
-    failed = [line for line in text.splitlines() if re.match(r"\s*(Error|ERROR|Fatal)\b|.*simulation\(s\) aborted|.*Timestep too small", line)]
+    allowed = [re.compile(rf"\s*Error: measure\s+{re.escape(name)}\s", re.I) for name in may_fail]
+    failed = [line for line in text.splitlines() if re.match(r"\s*(Error|ERROR|Fatal)\b|.*simulation\(s\) aborted|.*Timestep too small", line)
+              and not any(pattern.match(line) for pattern in allowed)]
     if done.returncode != 0 or failed:
         raise RuntimeError(f"ngspice failed on {pathlib.Path(deck).name}: {(failed or ['exit code %d' % done.returncode])[0].strip()}; see {log}")
     return text

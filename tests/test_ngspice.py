@@ -21,3 +21,13 @@ def test_figures_refuse_garbled(line):
 def test_missing_figure_fails():
     with pytest.raises(RuntimeError):
         ngspice.figure("no figures here\n", "fs_ua")
+
+
+def test_run_allows_only_the_named_failed_measures(tmp_path):
+    print("a failed measure fails the run unless it is named")
+    deck = tmp_path / "measure.sp"
+    deck.write_text("* failed measure\nv1 a 0 1\nr1 a 0 1k\n.control\ntran 1u 10u\n"
+                    "meas tran never when v(a)=2 cross=last\necho \"level = 1.5\"\n.endc\n.end\n")
+    assert ngspice.figure(ngspice.run(deck, tmp_path, ["never"]), "level") == 1.5
+    with pytest.raises(RuntimeError):
+        ngspice.run(deck, tmp_path, ["other"])

@@ -35,7 +35,7 @@ Every figure below comes from `signoff sim signoff/meanta.toml BENCH` on this de
 | Supply current at code 255 | 24 uA | 5.0 uA | tt | supply |
 | Trim span below and above the middle | 22% | 22.27% | ss_cold | trim |
 | Trim step | 1.5% | 1.439% | ff_hot | trim |
-| Trim step, 30 samples, trim mirror alone (project row) | 1.5% | 1.492% | tt | trim_block |
+| Trim step, 30 samples, trim mirror alone (project row) | 1.5% | 1.491% | tt | trim_block |
 | Trim span, 30 samples, trim mirror alone (project row) | 22% | 22.13% | tt | trim_block |
 | Endpoint INL before and after trim, model agreement | 1 LSB, 1% | not built | | model |
 | Noise at 10 Hz (stretch) | 15 pA/rtHz | 143 pA/rtHz, unmet | ff_hot | noise |
