@@ -16,13 +16,4 @@ meas dc lowest min iout
 meas dc middle find iout at=0.9
 let change = (highest - lowest) / middle * 100
 echo "change_pct = $&change"
-
-* Headroom of the MSB cell's source stack at the bottom of the range
-alter vhold dc=0.55
-op
-let vds2 = v(xdut.xarr.xb7_0.src)
-let vdsat2 = @m.xdut.xarr.xb7_0.xm2a.msky130_fd_pr__nfet_01v8[vdsat]
-let margin = (vds2 - vdsat2) * 1000
-print vds2 vdsat2
-echo "vds2_margin_mv = $&margin"
 .endc

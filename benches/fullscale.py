@@ -26,14 +26,17 @@ def trim_header(text):
 
 
 def deck_text(header, netlist, root, control):
+    """The deck of one run. The header comes last, so that the corner's and the row's parameters override the bench defaults."""
     return f"""* full scale at code 255, OUT held at 0.9 V
-.include {header}
 .include {netlist}
 .include {root}/benches/macro.spice
 .include {root}/benches/code255.spice
 vhold out 0 0.9
+.include {header}
 .control
 set num_threads=1
+let reference = @iref[dc] * 1e6
+echo "iref_ua = $&reference"
 {control}
 .endc
 .end
@@ -77,7 +80,11 @@ def main():
     print(f"fullscale: code {result.code} held at the corner", flush=True)
     deck = folder / "corner.sp"
     deck.write_text(deck_text(header, netlist, root, f"alter vtrimcode dc={result.code}\nop\nlet current = -i(vhold) * 1e6\necho \"fs_ua = $&current\""))
-    full_scale = ngspice.figure(ngspice.run(deck, folder), "fs_ua")
+    corner = ngspice.figures(ngspice.run(deck, folder))
+    full_scale = corner["fs_ua"]
+    if abs(corner["iref_ua"] - found["iref_ua"]) > 1e-9:
+        raise RuntimeError(f"the trim search ran at IREF {found['iref_ua']} uA and the corner at {corner['iref_ua']} uA")
+    print(f"iref_ua = {corner['iref_ua']:.6g}")
     print(f"trim_code = {result.code}")
     print(f"fs_trim_ua = {result.full_scale_ua:.6g}")
     print(f"fs_ua = {full_scale:.6g}")

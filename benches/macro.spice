@@ -2,11 +2,12 @@
 
 .include ../spice/meanta.spice
 
-.param trim=12
+* Defaults, which the corner's and a row's parameters override
+.param trim=12 iref=1u
 
 * supply and reference
 vdd vdd 0 {vdd}
-iref vdd iref 1u
+iref vdd iref {iref}
 
 .include trim_pins.spice
 

@@ -8,11 +8,10 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
-from meanta import ngspice, noise  # noqa: E402
+from meanta import cells, ngspice, noise  # noqa: E402
 
 
 def main():
-    root = pathlib.Path(__file__).resolve().parents[1]
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
@@ -38,47 +37,53 @@ print resistance
 """)
     resistance = ngspice.figure(ngspice.run(deck, folder), "resistance") * noise.tempco_factor(temp_c, sheet)
 
-    # Run .noise, then the transfer from a current across the filter resistor, code 255, OUT held at 0.9 V
-    print("noise: .noise and resistor transfer at code 255", flush=True)
-    deck = folder / "noise.sp"
+    # Noise on the configured netlists, extracted where drawn, and on the schematic array with its estimated wiring
+    figures = output_noise(folder, header, netlist, resistance, temp_c, "")
+    schematic = cells.schematic_cells(netlist, folder)
+    figures.update(output_noise(folder, header, schematic, resistance, temp_c, "_schematic", cells.ARRAY_WIRES))
+    figures["filter_mohm"] = resistance / 1e6
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def output_noise(folder, header, netlist, resistance, temp_c, tag, wires=None):
+    """.noise and the transfer from a current across the filter resistor, code 255, OUT held at 0.9 V, with the resistor's term added."""
+    print(f"noise: .noise and resistor transfer at code 255 on {netlist}", flush=True)
+    root = pathlib.Path(__file__).resolve().parents[1]
+    deck = folder / f"noise{tag}.sp"
+    extra = f".include {wires}\n" if wires else ""
     deck.write_text(f"""* output noise at code 255
-.include {header}
 .include {netlist}
 .include {root}/benches/macro.spice
 .include {root}/benches/code255.spice
-vhold out 0 0.9
+{extra}vhold out 0 0.9
 hsense sense 0 vhold 1
 iinject xdut.gref xdut.gline dc 0 ac 1
 vinput input 0 dc 0 ac 1
 rinput input 0 1k
+.include {header}
 .control
 set num_threads=1
 noise v(sense) vinput dec 10 1 100k
 setplot noise1
-wrdata {folder}/onoise.txt onoise_spectrum
+wrdata {folder}/onoise{tag}.txt onoise_spectrum
 ac dec 10 1 100k
-wrdata {folder}/transfer.txt mag(v(sense))
+wrdata {folder}/transfer{tag}.txt mag(v(sense))
 .endc
 .end
 """)
     ngspice.run(deck, folder)
-    frequencies, onoise = noise.read_sweep(folder / "onoise.txt")
-    transfer_frequencies, transfer = noise.read_sweep(folder / "transfer.txt")
+    frequencies, onoise = noise.read_sweep(folder / f"onoise{tag}.txt")
+    transfer_frequencies, transfer = noise.read_sweep(folder / f"transfer{tag}.txt")
 
-    # Add the resistor's term at each reported frequency
     figures = {}
     for frequency, name in ((1e3, "1khz"), (10.0, "10hz")):
         simulated = noise.at_frequency(frequencies, onoise, frequency)
         gain = noise.at_frequency(transfer_frequencies, transfer, frequency)
-        figures[f"in_{name}_pa"] = noise.with_resistor(simulated, gain, resistance, temp_c) * 1e12
-        figures[f"devices_{name}_pa"] = simulated * 1e12
-        figures[f"filter_{name}_pa"] = math.sqrt(noise.resistor_current_psd(resistance, temp_c)) * gain * 1e12
-
-    # The configured netlists are the schematics until a block is drawn
-    figures["in_1khz_schematic_pa"] = figures["in_1khz_pa"]
-    figures["filter_mohm"] = resistance / 1e6
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+        figures[f"in_{name}{tag}_pa"] = noise.with_resistor(simulated, gain, resistance, temp_c) * 1e12
+        figures[f"devices_{name}{tag}_pa"] = simulated * 1e12
+        figures[f"filter_{name}{tag}_pa"] = math.sqrt(noise.resistor_current_psd(resistance, temp_c)) * gain * 1e12
+    return figures
 
 
 if __name__ == "__main__":

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before design work by reviewers who had only the specification and the plan. The first review found DR-1 to DR-9. The second added R2-1 to R2-3, each worked through the plan by hand and then checked here with the shortest simulation that shows it. Every case below held for the plan. No limit of the specification was eased to meet any of them.
+The plan was reviewed twice before design work by reviewers who had only the specification and the plan. The first review found DR-1 to DR-9. The second added R2-1 to R2-3, each worked through the plan by hand and then checked here with the shortest simulation that shows it. A third review re-measured the first transistor-level cut with its own decks and found R3-1 to R3-5. The plan for the drawn array was reviewed before it was drawn and gave DR-10 to DR-14 and DR-19. Every case below held for the design it was found in. No limit of the specification was eased to meet any of them.
 
 .. list-table::
    :header-rows: 1
@@ -72,3 +72,58 @@ The plan was reviewed twice before design work by reviewers who had only the spe
      - serious
      - Each trim unit is now 21 W 0.42 um, L 18.3 um segments in series, with V_ov near 0.35 V and about 0.23% current matching where the array's unit has 1.2%. The base grew from 53 to 54 units and the input diode from 65 to 66, so the nominal step is 1.44% and the span 22.3%. The trim mirror's gate area grows to about 0.027 mm², so the macro's area budget rises from 0.1 to about 0.13 mm².
      - The trim mirror alone with 30 samples at tt (trim_block bench), rows trim_step_mismatch (worst 1.491%, where the first design gave 1.644% with 24 of 30 samples over) and the two span rows (worst 22.13%). The whole macro over the same samples gave 1.493% and 22.09%.
+   * - R3-1
+     - Every full-scale figure used IREF = 1.00 uA, although the production trim exists to absorb a reference error of 20%. One trim step is IREF x 0.1207 uA, 1.81% of full scale at 1.20 uA, so quantisation alone can take 0.9% of the 1.5% limit.
+     - serious
+     - Rows full_scale_iref_low and full_scale_iref_high run the production procedure with 0.80 and 1.20 uA into IREF at every corner and hold full scale to 7.88 to 8.12 uA. The full-scale bench prints the IREF and trim code that it used.
+     - The two rows at every corner, on the extracted array. At tt on the schematic array, 0.80 uA gave trim code 29 and 8.018 uA.
+   * - R3-2
+     - At ss, 1.62 V, 85 C with OUT at 0.55 V the cascode M4 keeps only about 30 mV of V_DS - V_DSAT, and nothing printed it.
+     - moderate
+     - The headroom testbench prints M4's margin beside M2's for the MSB cell and a reference cell, at the configured corners and every crossing. Both margins stay positive everywhere, so the bias is not rebalanced.
+     - Headroom testbench on the schematic, run by the crossings target (M4 at 37 mV at ss, 1.62 V, 85 C and 36 mV at ff_hot, M2 at 97 mV or more).
+   * - R3-3
+     - The trim mirror's schematic was 3,200 lines and 197 devices typed once by a script that the project does not hold, so it read as no circuit and could not be checked against a generator.
+     - moderate
+     - The 21-segment unit is an xschem leaf (trim_unit), an instance array of the kit device whose unit count reaches the kit devices' mult as a parameter. mirror_trim shows the input diode, the base, the five branches, MK, the steering pairs and the fold in 37 devices. No project subcircuit carries m=.
+     - Netlist tests. The flattened netlist holds the same 197 devices, nets and mults, and the 30-sample trim_block figures are equal sample for sample before and after (worst step 1.491%, spans 22.20% and 22.13%, schematic, tt).
+   * - R3-4
+     - The worst trim step over 30 samples was 1.491% against 1.5%, so 30 samples say little of the yield.
+     - minor
+     - The trim-yield target runs the trim mirror alone over 300 samples outside CI and records every row's share in the trim yield record. No bar is set on it.
+     - ``make trim-yield`` (schematic, tt): 300 of 300 samples meet every trim row, worst step 1.486%.
+   * - R3-5
+     - I_t at trim code 12 spread with a sigma of 2.3% over 30 samples, nearly all from the PMOS fold pair (two W 8 um, L 2 um copies each). With IREF at 0.80 uA, 3 of 30 samples could not reach 1.00 uA at code 31, and with 1.20 uA, 6 of 30 could not come down at code 0.
+     - serious
+     - P1, P2 and P5 are W 64 um, L 16 um per copy at the same W/L, which cuts their mismatch eightfold. Rows trim_reach_up_mismatch and trim_reach_down_mismatch hold I_t at code 31 with 0.80 uA above, and at code 0 with 1.20 uA below, the 1.0039 uA of 8.00 uA full scale by at least 1%, which covers the array's gain error and the drift between corners.
+     - The two reach rows over 30 samples at tt (worst 1.92% up and 1.60% down, where the first fold gave -2.12% and -3.28%). The sigma at code 12 is 0.30%. The 10 Hz noise fell from 143 to 97 pA/rtHz at ff_hot.
+   * - DR-10
+     - Once the array is drawn, every bench of the macro simulates its extracted netlist, where inner nets are named by position, so a probe inside a unit cell voids the run.
+     - serious
+     - Benches of the macro probe no net inside dac_array. The margins of M2 and M4 moved from the compliance testbench to the headroom testbench, which runs on the schematic only.
+     - Compliance row on the extracted array at every corner. Headroom testbench in the crossings record.
+   * - DR-11
+     - A listed cell without a layout fails every row of a drawn configuration whose bench holds it, so listing bias_cascode to feed VCAS would fail the array's compliance row.
+     - serious
+     - The array's configuration lists only dac_array, and its compliance testbench includes the bias cell's netlist itself.
+     - array_compliance at every corner, extracted.
+   * - DR-12
+     - ngspice keeps the first definition of a subcircuit and ignores a later one with only a warning, so a schematic run that includes the array after the configured netlist silently simulates the extracted array.
+     - serious
+     - The top level no longer includes the array. The noise and carry benches write their own cells file, with the configured array taken out and the schematic array and its estimated wire loads put in. Every command bench fails a run whose log shows a redefined subcircuit.
+     - noise_1khz and noise_1khz_schematic, which differ, and carry_dnl on the schematic. A test runs a deck with a redefined subcircuit and expects the failure.
+   * - DR-13
+     - signoff appends a row's parameters after a deck and the last .param wins, so a command bench that writes its own defaults after the header would run the IREF rows at 1.00 uA and pass. A configured corner also fixes its resistor and capacitor corner.
+     - serious
+     - Command benches include the header last. The crossings run from a configuration of their own outside the sign-off folder.
+     - A test shows that a header's IREF overrides the bench default. The IREF rows print codes near 29 and 1. The crossings record.
+   * - DR-14
+     - The 4 fC budget for the charge that a 0-to-255 step puts onto GLINE cannot be read by net name, and the step bench refuses a figure only at about 18 fC, so nothing gated it.
+     - serious
+     - The gline_charge bench sums C(GLINE, X) (V_X(255) - V_X(0)) over the extracted array's coupling capacitors with the net voltages of two operating points, and a row holds it to 4 fC at every corner. The layout's planted fault draws GLINE's trunk beside D7's without a shield.
+     - gline_charge row at every corner. The planted layout fault fails it.
+   * - DR-19
+     - Reading ports only would also drop the filter resistor's noise injection and the gref and gline checks, which are nets of the top level, and the noise row would pass without the resistor term.
+     - minor
+     - Benches probe no net inside dac_array. Probes of the top level and of the blocks that stay schematic remain.
+     - Noise rows, schematic and extracted, each with the resistor term.

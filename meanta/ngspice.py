@@ -16,7 +16,8 @@ def run(deck, folder, may_fail=()):
     text = done.stdout + done.stderr
     log.write_text(text)
     allowed = [re.compile(rf"\s*Error: measure\s+{re.escape(name)}\s", re.I) for name in may_fail]
-    failed = [line for line in text.splitlines() if re.match(r"\s*(Error|ERROR|Fatal)\b|.*simulation\(s\) aborted|.*Timestep too small", line)
+    # A redefined subcircuit is ignored with only a warning, so the run would simulate the first definition
+    failed = [line for line in text.splitlines() if re.match(r"\s*(Error|ERROR|Fatal)\b|.*simulation\(s\) aborted|.*Timestep too small|.*redefinition of \.subckt", line)
               and not any(pattern.match(line) for pattern in allowed)]
     if done.returncode != 0 or failed:
         raise RuntimeError(f"ngspice failed on {pathlib.Path(deck).name}: {(failed or ['exit code %d' % done.returncode])[0].strip()}; see {log}")

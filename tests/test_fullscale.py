@@ -34,3 +34,21 @@ def test_sweep_prints_every_trim_code_once():
     printed = [re.fullmatch(r'echo "full_scale_(\d+) = \$&current"', line)[1] for line in lines[3::4]]
     assert lines[1::4] == ["op"] * 32
     assert applied == printed == [str(code) for code in range(32)]
+
+
+def test_row_parameters_override_the_bench_defaults(tmp_path):
+    print("a header's .param iref=0.8u wins over the bench's 1 uA default, so 0.8 and 1.2 uA rows run at their own reference")
+    benches = tmp_path / "benches"
+    benches.mkdir()
+    (benches / "macro.spice").write_text("* stub\n.param iref=1u\niref vdd iref {iref}\nvdd vdd 0 1.8\nrload iref 0 100k\n")
+    (benches / "code255.spice").write_text("* stub\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* no cells\n")
+    readings = {}
+    for reference in ("0.8u", "1.2u"):
+        header = tmp_path / f"header_{reference}.spice"
+        header.write_text(f"* header\n.param iref={reference}\n")
+        deck = tmp_path / f"deck_{reference}.sp"
+        deck.write_text(fullscale.deck_text(header, netlist, tmp_path, "op"))
+        readings[reference] = fullscale.ngspice.figure(fullscale.ngspice.run(deck, tmp_path), "iref_ua")
+    assert readings == {"0.8u": pytest.approx(0.8), "1.2u": pytest.approx(1.2)}

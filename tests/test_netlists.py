@@ -6,7 +6,7 @@ import re
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-CELLS = ["mirror_trim", "gate_filter", "bias_cascode", "dac_unit", "switch_driver"]
+CELLS = ["mirror_trim", "trim_unit", "gate_filter", "bias_cascode", "dac_unit", "switch_driver"]
 KIT_MOS = re.compile(r"sky130_fd_pr__[np]fet_01v8\b")
 
 

@@ -31,3 +31,12 @@ def test_run_allows_only_the_named_failed_measures(tmp_path):
     assert ngspice.figure(ngspice.run(deck, tmp_path, ["never"]), "level") == 1.5
     with pytest.raises(RuntimeError):
         ngspice.run(deck, tmp_path, ["other"])
+
+
+def test_redefined_subcircuit_fails(tmp_path):
+    print("ngspice keeps the first of two definitions with only a warning, so the run fails")
+    deck = tmp_path / "twice.sp"
+    deck.write_text("* twice\n.subckt load a b\nr1 a b 1k\n.ends\n.subckt load a b\nr1 a b 2k\n.ends\n"
+                    "x1 n 0 load\nv1 n 0 1\n.control\nop\necho \"level = 1\"\n.endc\n.end\n")
+    with pytest.raises(RuntimeError, match="redefinition"):
+        ngspice.run(deck, tmp_path)

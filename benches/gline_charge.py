@@ -1,0 +1,100 @@
+#!/usr/bin/env python3
+"""Meanta charge onto GLINE for a 0 to 255 step"""
+
+import os
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+
+from meanta import coupling, netlist, ngspice  # noqa: E402
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+HELD = "GLINE"
+
+
+def instance_nets(text, subckt_name, instance):
+    """Nets that one instance of a subcircuit connects, by the instance's master's port names."""
+    for line in netlist.logical_lines(text):
+        words = line.split()
+        if words[0].lower() == instance.lower():
+            return [word for word in words[1:-1] if "=" not in word]
+    raise ValueError(f"no instance {instance} in {subckt_name}")
+
+
+def probes(array_ports):
+    """The bench's node name for each port of dac_array, through the top level and the bench's xdut."""
+    top_ports, top_body = netlist.subckt((ROOT / "spice" / "meanta.spice").read_text(), "meanta")
+    array_nets = instance_nets("\n".join(top_body), "meanta", "xarr")
+    bench_nets = instance_nets((ROOT / "benches" / "macro.spice").read_text(), "bench", "xdut")
+    if len(array_nets) != len(array_ports) or len(bench_nets) != len(top_ports):
+        raise ValueError("port counts of dac_array or meanta differ from their instances")
+    outer = {port.lower(): net.lower() for port, net in zip(top_ports, bench_nets)}
+    names = {}
+    for port, net in zip(array_ports, array_nets):
+        names[port.lower()] = outer.get(net.lower(), f"xdut.{net.lower()}")
+    return names
+
+
+def control_lines(nodes):
+    """Two operating points, code 255 then code 0, printing every node's voltage."""
+    lines = ["op"]
+    lines += [f'let level = v("{node}")\necho "high_{index} = $&level"' for index, node in enumerate(nodes)]
+    lines += [f"alter vcode{bit} dc=0" for bit in range(8)]
+    lines += ["op"]
+    lines += [f'let level = v("{node}")\necho "low_{index} = $&level"' for index, node in enumerate(nodes)]
+    return "\n".join(lines)
+
+
+def main():
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    header = os.environ["SIGNOFF_HEADER"]
+    cells = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
+
+    # Read GLINE's coupling capacitors from the array's netlist
+    print("gline_charge: coupling capacitors of GLINE", flush=True)
+    ports, body = netlist.subckt(netlist.expanded(cells), "dac_array")
+    coupled = coupling.couplings(netlist.capacitors(body), HELD)
+    coupled = {node: farads for node, farads in coupled.items() if node not in ("0", "vss")}
+    if not coupled:
+        raise RuntimeError("the array's netlist holds no capacitor from GLINE to another net, so it is not extracted")
+    names = probes(ports)
+    nodes = {node: names.get(node, f"xdut.xarr.{node}") for node in coupled}
+    order = sorted(nodes)
+
+    # Take the coupled nets' voltages at codes 255 and 0 with the amplifier's load
+    print(f"gline_charge: {len(order)} coupled nets, operating points at codes 255 and 0", flush=True)
+    deck = folder / "gline.sp"
+    deck.write_text(f"""* coupled nets of GLINE at codes 255 and 0
+.include {cells}
+.include {ROOT}/benches/macro.spice
+.include {ROOT}/benches/tia.spice
+.include {ROOT}/benches/code255.spice
+.include {header}
+.control
+set num_threads=1
+{control_lines([nodes[node] for node in order])}
+.endc
+.end
+""")
+    found = ngspice.figures(ngspice.run(deck, folder))
+    high = {node: found[f"high_{index}"] for index, node in enumerate(order)}
+    low = {node: found[f"low_{index}"] for index, node in enumerate(order)}
+
+    # Sum the charge and the coupling of the nets that move
+    charge = coupling.step_charge(coupled, low, high)
+    shares = sorted(coupled, key=lambda node: -abs(coupled[node] * (high[node] - low[node])))
+    for node in shares[:5]:
+        print(f"gline_charge: {node} {coupled[node] * 1e15:.4g} fF, moves {high[node] - low[node]:+.4f} V", flush=True)
+    moving = {node: farads for node, farads in coupled.items() if abs(high[node] - low[node]) > 0.01}
+    print(f"gline_coupling_ff = {sum(coupled.values()) * 1e15:.6g}")
+    print(f"gline_switched_ff = {sum(moving.values()) * 1e15:.6g}")
+    print(f"charge_fc = {abs(charge) * 1e15:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (RuntimeError, KeyError, ValueError) as error:
+        print(f"gline_charge: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,125 @@
+"""Trim yield record from the sign-off's values table"""
+
+import pathlib
+
+import pytest
+
+from meanta import trim_yield
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+CASE = ROOT / "tests" / "cases" / "trim_yield" / "values.csv"
+LIMITS = {
+    "trim_step_mismatch": {"min": None, "max": 1.5, "unit": "%", "about": ""},
+    "trim_span_down_mismatch": {"min": 22.0, "max": None, "unit": "%", "about": ""},
+    "trim_span_up_mismatch": {"min": 22.0, "max": None, "unit": "%", "about": ""},
+    "trim_reach_up_mismatch": {"min": 1.0, "max": None, "unit": "%", "about": ""},
+    "trim_reach_down_mismatch": {"min": 1.0, "max": None, "unit": "%", "about": ""},
+}
+
+
+def case_lines():
+    return CASE.read_text().splitlines()
+
+
+def write(tmp_path, lines):
+    path = tmp_path / "values.csv"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def summary(path, samples=4):
+    figures, _ = trim_yield.read_values(path)
+    rows, failing = trim_yield.summarise(figures, LIMITS, samples)
+    return {row["name"]: (row["met"], row["worst"], row["value"]) for row in rows}, failing
+
+
+def test_known_case():
+    print("four samples, one failing row each in samples 2 to 4, bounds met exactly in sample 4")
+    rows, failing = summary(CASE)
+    assert rows == {
+        "trim_step_mismatch": (3, 2, 1.52),
+        "trim_span_down_mismatch": (3, 3, 21.95),
+        "trim_span_up_mismatch": (3, 2, 21.9),
+        "trim_reach_up_mismatch": (3, 3, 0.8),
+        "trim_reach_down_mismatch": (3, 4, 0.95),
+    }
+    assert failing == {
+        2: [("trim_step_mismatch", 1.52), ("trim_span_up_mismatch", 21.9)],
+        3: [("trim_span_down_mismatch", 21.95), ("trim_reach_up_mismatch", 0.8)],
+        4: [("trim_reach_down_mismatch", 0.95)],
+    }
+
+
+def test_worst_in_either_order(tmp_path):
+    print("the same worst samples with the table reversed")
+    header, *body = case_lines()
+    assert summary(write(tmp_path, [header] + body[::-1])) == summary(CASE)
+
+
+def test_limits_from_the_configuration():
+    print("bounds of the trim rows in the sign-off configuration")
+    limits = trim_yield.read_limits(ROOT / "signoff" / "meanta.toml")
+    assert limits["trim_step_mismatch"]["max"] == 1.5 and limits["trim_step_mismatch"]["min"] is None
+    assert limits["trim_span_down_mismatch"]["min"] == limits["trim_span_up_mismatch"]["min"] == 22.0
+    assert limits["trim_reach_up_mismatch"]["min"] == limits["trim_reach_down_mismatch"]["min"] == 1.0
+
+
+def test_configuration_without_a_row_fails(tmp_path):
+    config = tmp_path / "config.toml"
+    config.write_text('[[spec]]\nname = "trim_step_mismatch"\nfigure = "trim_block.step_max_pct"\nmax = 1.5\n')
+    with pytest.raises(ValueError, match="trim_span_down_mismatch"):
+        trim_yield.read_limits(config)
+
+
+@pytest.mark.parametrize("value", ["", "abc", "nan", "inf"])
+def test_unreadable_figure_fails_its_sample(tmp_path, value):
+    print(f"sample 1 of the step row reads {value!r}")
+    lines = [line.replace("trim_step_mismatch,tt sample 1,1.44", f"trim_step_mismatch,tt sample 1,{value}") for line in case_lines()]
+    rows, failing = summary(write(tmp_path, lines))
+    assert rows["trim_step_mismatch"] == (2, 2, 1.52)
+    assert ("trim_step_mismatch", None) in failing[1]
+
+
+def test_missing_sample_fails(tmp_path):
+    print("sample 1 of the reach row is missing from the table")
+    lines = [line for line in case_lines() if not line.startswith("trim_reach_up_mismatch,tt sample 1,")]
+    rows, failing = summary(write(tmp_path, lines))
+    assert rows["trim_reach_up_mismatch"][0] == 2
+    assert failing[1] == [("trim_reach_up_mismatch", None)]
+
+
+def test_more_samples_than_the_run_fails():
+    with pytest.raises(ValueError, match="beyond"):
+        summary(CASE, samples=3)
+
+
+@pytest.mark.parametrize(
+    "change",
+    [
+        lambda lines: [line for line in lines if not line.startswith("trim_span_up_mismatch")],
+        lambda lines: [line.replace("tt sample 3", "tt smaple 3") for line in lines],
+        lambda lines: ["row;where;value"] + lines[1:],
+        lambda lines: lines + ["trim_step_mismatch,tt sample 2,1.4,%,schematic"],
+        lambda lines: [],
+    ],
+    ids=["row absent", "garbled sample", "garbled header", "sample twice", "empty"],
+)
+def test_garbled_table_fails(tmp_path, change):
+    with pytest.raises(ValueError):
+        trim_yield.read_values(write(tmp_path, change(case_lines())))
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(OSError):
+        trim_yield.read_values(tmp_path / "absent.csv")
+
+
+def test_record_names_its_generator(tmp_path):
+    print("the record of the known case")
+    output = tmp_path / "trim-yield.md"
+    trim_yield.main(["--samples", "4", "--config", str(ROOT / "signoff" / "meanta.toml"), "--command", "run", str(CASE), str(output)])
+    text = output.read_text()
+    assert text.splitlines()[0].startswith("Generated by meanta/trim_yield.py")
+    assert "| trim_step_mismatch | at most 1.5 % | 3 of 4 | 75.0% | 1.52 % | 2 |" in text
+    assert "| every row | | 1 of 4 | 25.0% | | |" in text
+    assert "| 4 | trim_reach_down_mismatch | 0.95 % |" in text
