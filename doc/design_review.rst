@@ -26,7 +26,7 @@ The plan was reviewed twice before design work by reviewers who had only the spe
      - With M5 at a plain quarter size and the unit current, M4's body effect and the moderate-inversion V_DSAT leave M2 in triode, and the compliance and vcas noise rows fail.
      - serious
      - M5 is 1/4.42 of the 32-cell reference's W/L and carries 1.5 times the reference current, about 6.6 times the unit's current density.
-     - Compliance row at every corner, with V_DS2 - V_DSAT2 printed (104 mV at ss_cold).
+     - Compliance row at every corner. The headroom testbench prints V_DS - V_DSAT of M2's top segment, which saturates first, on the schematic (96.9 mV at ss_cold, 96.9 mV or more at every crossing).
    * - DR-4
      - The search compares the last two codes tried, so at IREF 1.00 uA it writes code 13 (+1.14%) where 12 is right.
      - serious

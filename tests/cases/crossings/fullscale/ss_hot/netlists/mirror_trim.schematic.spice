@@ -1,0 +1,3 @@
+* mirror_trim, changed
+.subckt mirror_trim IREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 IT IB VDD VSS
+.ends

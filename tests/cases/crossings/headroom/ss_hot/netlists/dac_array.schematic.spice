@@ -1,0 +1,3 @@
+* dac_array
+.subckt dac_array OUT
+.ends

@@ -14,9 +14,27 @@ Meanta is an 8-bit current-sinking DAC hard macro on SKY130. It cancels ambient 
  CODE[7:0] ----------------------------> switch_driver (x8) ---------d, db-------------------+
 ```
 
-The 1 uA from the host enters an NMOS input diode of 66 units. Its copies, a base branch of 54 units and binary branches of 1, 2, 4, 8 and 16 units, sum to I_t = IREF (54 + k) / 66 for trim code k. Each copy unit sits behind an identical steering pair, so a cleared bit sends its current to VDD and every branch node stays put. A cascoded PMOS mirror folds I_t into the reference, 32 unit cells placed in the array, and sources 1.5 I_t into the bias diode.
+The 1 uA from the host enters an NMOS input diode of 66 units. Each unit is 21 segments of W 0.42 um, L 18.3 um in series (the leaf `trim_unit`), for about 0.2% matching. The diode's copies, a base branch of 54 units and binary branches of 1, 2, 4, 8 and 16 units, sum to I_t = IREF (54 + k) / 66 for trim code k. Each copy sits behind an identical steering pair, so a cleared bit sends its current to VDD and every branch node stays put. A cascoded PMOS mirror of W 64 um, L 16 um devices folds I_t into the reference, 32 unit cells placed in the array, and sources 1.5 I_t into the bias diode. The fold devices are that large because their mismatch, not the trim units', decides whether a part with a reference 20% off can still be trimmed.
 
 The array cell is a unit source M2 (three W 0.42 um, L 18.3 um segments in series, because the kit's models stop at L 20.2 um), a cascode M4 and an NMOS switch pair that steers 31.4 nA to OUT or to VDD. The cascode gate comes from the high-swing bias diode M5, sized just below a quarter of the W/L of the 32-cell reference and fed 1.5 times its current. M2 then runs about 0.1 V above its saturation voltage at every corner, and the cell's output resistance approaches gm ro^2 down to 0.55 V at OUT. A 180 MOhm res_xhigh_po and 70 pF of MIM filter the gate line (corner near 9 Hz), which sets the output noise at 1 kHz. The switch drivers skew their last stages so that the complementary gates cross high and one switch of a pair always conducts.
+
+## Layout
+
+The current array is drawn by `layout/dac_array.tcl`, one Magic script that generates the unit cell's devices with the kit's device generators, places the cells in a grid and draws the grid's tracks. `make layout` writes the .mag cells to `build/layout`, and `signoff` writes the GDS and the extracted netlist from them. The array is signed off on its own by `signoff/dac_array.toml` (DRC, LVS, extraction and the compliance row), and the macro's configuration simulates it extracted, with its wiring capacitance.
+
+![Drawn current array](doc/layout.png)
+
+| Item | Drawn |
+|---|---|
+| Grid | 16 columns by 18 rows of active sites (255 cells, 32 reference cells and one spare), inside a ring of dummy cells, 18 by 20 sites in all |
+| Site | 21.2 um wide, 6.8 um tall (9.6 um in the two middle rows, which carry the switch lines of bits 4 to 0) |
+| Area | 57,648 um², the bounding box of the GDS that Magic writes (`dac_array.area_um2`) |
+| Matching | Every group is point-symmetric about the centre, so its centroid lies on it; bit 0 is one cell, placed next to the centre at 0.50 by 0.71 site pitches, and pairs with the spare site |
+| Gate line | GLINE runs on metal2 over each row's M2 devices, between VSS tracks, under a VSS plate on metal3 |
+| Switch lines | D and DB of each row's bits in slots on metal2, faced row to row, with VSS between them and VCAS |
+| Dummies | every terminal of every device on VSS, so LVS drops them |
+
+The wiring that matters most is the coupling onto GLINE, because a charge put there decays only with the gate line's time constant of about 18 ms. The gline_charge testbench reads every capacitor between GLINE and another net from the extracted netlist, takes the nets' voltages from operating points at codes 0 and 255 with the amplifier's load, and sums the charge. It is about 2.1 fC (0.05 LSB), almost all of it from OUT, which moves 80 mV through the amplifier's 10 kOhm. D and DB couple equally and cancel.
 
 ## Results
 
@@ -58,18 +76,26 @@ The 10 Hz noise is a stretch row of the specification. The filter does not atten
 
 ## Using the project
 
-You need the SKY130 PDK at `$PDK_ROOT`, ngspice, xschem, Python 3 with numpy and pytest, and `signoff`, the sign-off command that this project relies on. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+You need the SKY130 PDK at `$PDK_ROOT`, ngspice, xschem, Magic, Netgen, KLayout, Python 3 with numpy and pytest, and `signoff`, the sign-off command that this project relies on. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make` | netlists the leaf cells from their xschem schematics, checks the typed array netlist against its generator, and runs the main job: the codes testbench at typical, which prints `error_lsb` |
-| `make test` | runs the Python tests and `signoff run signoff/meanta.toml`, the whole sign-off |
+| `make` | netlists the leaf cells from their xschem schematics, checks the typed array netlist against its generator, draws the array, and runs the main job: the codes testbench at typical on the extracted array, which prints `error_lsb` |
+| `make test` | runs the Python tests, then `signoff run` on `signoff/dac_array.toml` and on `signoff/meanta.toml`, the whole sign-off |
 
-`.ci/run` installs what these use and calls `make test`.
+`.ci/run` installs what these use and calls `make test`. Three longer runs stay outside CI, and each records its results, failures included, in a generated file under `doc/`:
+
+| Command | Record | What it runs |
+|---|---|---|
+| `make crossings` | [crossings](doc/crossings.md) | each block's shortest testbench at the five corner crossings (about 75 minutes) |
+| `make trim-yield` | [trim yield](doc/trim-yield.md) | the trim mirror alone over 300 mismatch samples at tt |
+| `make layout-plot` | `doc/layout.png` | the picture of the drawn array, from the built GDS |
 
 ## Production trim
 
 `meanta/trim.py` holds the tester's procedure. It waits 200 ms after power-up and 100 ms after each trial code, because the gate line settles with a time constant of 14 to 17 ms. It searches the five bits from the MSB, measures the result and its upper neighbour, and keeps the one nearer 8.00 uA. A reading that is missing, not finite or outside 4 to 14 uA fails the part, and so does a search that ends on code 0 or 31 without bracketing the target. The chosen code is re-measured and must lie within 8.00 uA +/-1.1% before it is programmed. A failed part raises `TrimError`, and nothing is programmed for it. The procedure takes the tester's `measure`, `apply`, `program` and `wait` as callbacks.
+
+The trim resolution depends on the reference. Near 8.00 uA one trim step is 8.00 uA / (54 + k), which is 1.20% at IREF 0.80 uA (code 29), 1.52% at 1.00 uA (code 12) and 1.82% at 1.20 uA (code 1). The procedure keeps the nearer of two codes, so the trim itself leaves at most 0.6%, 0.8% and 0.9% of error at those references.
 
 ## Layout of the repository
 
@@ -77,9 +103,11 @@ You need the SKY130 PDK at `$PDK_ROOT`, ngspice, xschem, Python 3 with numpy and
 |---|---|
 | `cells/` | xschem schematics and symbols of the leaf cells |
 | `spice/meanta.spice` | the top level, hand-written SPICE |
-| `spice/dac_array.spice` | the current array, typed by `spice/dac_array.py` |
-| `benches/` | ngspice testbenches and the two command benches (`fullscale.py`, `noise.py`) |
-| `meanta/` | the trim procedure and the measurement code of the command benches |
+| `spice/dac_array.spice` | the current array's schematic netlist, typed by `spice/dac_array.py` |
+| `layout/dac_array.tcl` | the Magic script that draws the current array |
+| `benches/` | ngspice testbenches and the command benches (`fullscale.py`, `noise.py`, `carry.py`, `gline_charge.py`) |
+| `meanta/` | the trim procedure, the measurement code of the command benches and the trim-yield record |
+| `crossings/` | the configuration of the corner crossings and the script that writes their record |
 | `tests/` | pytest tests, their cases in `tests/cases/` and planted faults in `tests/faults/` |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | the design review and the notes on design failures |
+| `signoff/` | the sign-off configurations, the locked limits and the pending list |
+| `doc/` | the design review, the records of the longer runs, the layout picture and the notes on design failures |
