@@ -76,7 +76,7 @@ The plan was reviewed twice before design work by reviewers who had only the spe
      - Every full-scale figure used IREF = 1.00 uA, although the production trim exists to absorb a reference error of 20%. One trim step is IREF x 0.1207 uA, 1.81% of full scale at 1.20 uA, so quantisation alone can take 0.9% of the 1.5% limit.
      - serious
      - Rows full_scale_iref_low and full_scale_iref_high run the production procedure with 0.80 and 1.20 uA into IREF at every corner and hold full scale to 7.88 to 8.12 uA. The full-scale bench prints the IREF and trim code that it used.
-     - The two rows at every corner, on the extracted array. At tt on the schematic array, 0.80 uA gave trim code 29 and 8.018 uA.
+     - The two rows at every corner, on the extracted array: 8.009 to 8.024 uA at 0.80 uA (code 29) and 7.961 to 7.973 uA at 1.20 uA (code 1), sign-off run in CI. Also at every crossing.
    * - R3-2
      - At ss, 1.62 V, 85 C with OUT at 0.55 V the cascode M4 keeps only about 30 mV of V_DS - V_DSAT, and nothing printed it.
      - moderate
@@ -101,17 +101,17 @@ The plan was reviewed twice before design work by reviewers who had only the spe
      - Once the array is drawn, every bench of the macro simulates its extracted netlist, where inner nets are named by position, so a probe inside a unit cell voids the run.
      - serious
      - Benches of the macro probe no net inside dac_array. The margins of M2 and M4 moved from the compliance testbench to the headroom testbench, which runs on the schematic only.
-     - Compliance row on the extracted array at every corner. Headroom testbench in the crossings record.
+     - Compliance row on the extracted array at every corner (0.020% at most). Headroom testbench in the crossings record.
    * - DR-11
      - A listed cell without a layout fails every row of a drawn configuration whose bench holds it, so listing bias_cascode to feed VCAS would fail the array's compliance row.
      - serious
      - The array's configuration lists only dac_array, and its compliance testbench includes the bias cell's netlist itself.
-     - array_compliance at every corner, extracted.
+     - array_compliance at every corner, extracted (0.014% at most), and the array's configuration ends SIGNOFF PASS.
    * - DR-12
      - ngspice keeps the first definition of a subcircuit and ignores a later one with only a warning, so a schematic run that includes the array after the configured netlist silently simulates the extracted array.
      - serious
      - The top level no longer includes the array. The noise and carry benches write their own cells file, with the configured array taken out and the schematic array and its estimated wire loads put in. Every command bench fails a run whose log shows a redefined subcircuit.
-     - noise_1khz and noise_1khz_schematic, which differ, and carry_dnl on the schematic. A test runs a deck with a redefined subcircuit and expects the failure.
+     - noise_1khz and noise_1khz_schematic, which differ (2.07 and 2.10 pA/rtHz at ff_hot), and carry_dnl on the schematic (0.38 LSB worst of 30). A test runs a deck with a redefined subcircuit and expects the failure.
    * - DR-13
      - signoff appends a row's parameters after a deck and the last .param wins, so a command bench that writes its own defaults after the header would run the IREF rows at 1.00 uA and pass. A configured corner also fixes its resistor and capacitor corner.
      - serious
@@ -121,7 +121,7 @@ The plan was reviewed twice before design work by reviewers who had only the spe
      - The 4 fC budget for the charge that a 0-to-255 step puts onto GLINE cannot be read by net name, and the step bench refuses a figure only at about 18 fC, so nothing gated it.
      - serious
      - The gline_charge bench sums C(GLINE, X) (V_X(255) - V_X(0)) over the extracted array's coupling capacitors with the net voltages of two operating points, and a row holds it to 4 fC at every corner. The layout's planted fault draws GLINE's trunk beside D7's without a shield.
-     - gline_charge row at every corner. The planted layout fault fails it.
+     - gline_charge row at every corner, 2.14 fC at most, extracted. The planted layout fault fails it with 22 to 28 fC. The first drawing put 23 fC onto GLINE through OUT's track beside it, which a VSS plate on metal3 now covers.
    * - DR-19
      - Reading ports only would also drop the filter resistor's noise injection and the gref and gline checks, which are nets of the top level, and the noise row would pass without the resistor term.
      - minor

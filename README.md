@@ -28,7 +28,8 @@ The current array is drawn by `layout/dac_array.tcl`, one Magic script that gene
 |---|---|
 | Grid | 16 columns by 18 rows of active sites (255 cells, 32 reference cells and one spare), inside a ring of dummy cells, 18 by 20 sites in all |
 | Site | 21.2 um wide, 6.8 um tall (9.6 um in the two middle rows, which carry the switch lines of bits 4 to 0) |
-| Area | 57,648 um², the bounding box of the GDS that Magic writes (`dac_array.area_um2`) |
+| Area | 57,648 um², the bounding box of the GDS that Magic writes (`dac_array.area_um2`); the trim mirror, filter and bias are not drawn yet, and the whole macro is estimated at about 0.14 mm² from the drawn array and the gate and resistor areas of the rest (trim units 0.027 mm², fold 0.007 mm², filter resistor 0.025 mm², MIM above them) |
+| Wiring | 13.3 pF extracted in all (`dac_array.wiring_fF`), 1.5 pF of it on OUT, under the 2 pF that the amplifier's 20 pF allows, and 4.6 pF on GLINE, almost all to VSS |
 | Matching | Every group is point-symmetric about the centre, so its centroid lies on it; bit 0 is one cell, placed next to the centre at 0.50 by 0.71 site pitches, and pairs with the spare site |
 | Gate line | GLINE runs on metal2 over each row's M2 devices, between VSS tracks, under a VSS plate on metal3 |
 | Switch lines | D and DB of each row's bits in slots on metal2, faced row to row, with VSS between them and VCAS |
@@ -38,30 +39,39 @@ The wiring that matters most is the coupling onto GLINE, because a charge put th
 
 ## Results
 
-Every figure below comes from `signoff sim signoff/meanta.toml BENCH` on this design, with the leaf cells simulated as their xschem netlists (schematic, with junction areas and estimated wire loads). Nothing is drawn or extracted yet, and the behavioural model is not built, so the rows that the specification takes from an extracted layout are so far judged on the schematic, and the model rows stand open in `signoff/pending`. Worst means the worst of the corners tt, ss_cold (ss, 1.62 V, -20 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C), or of 30 fixed-seed mismatch samples at tt where a row says so.
+Every figure below comes from `signoff run signoff/meanta.toml` in `.ci/run` on a clean clone of this design, except where a row names another run. The drawn current array is simulated as its extracted netlist with wiring capacitance (extracted), and the other blocks as their xschem netlists with junction areas (schematic). The specification takes two rows from the schematic array: their benches put the schematic array and its estimated wire loads in place of the extracted one. Note that signoff labels every row "met on the schematic" and writes `schematic` in its `spec/values.csv`, although each run's cells file holds the extracted array; the Array column gives the netlist that each bench ran. Worst means the worst of the corners tt, ss_cold (ss, 1.62 V, -20 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C), or of 30 fixed-seed mismatch samples at tt where a row says so. The behavioural model is not built, so its rows stand open in `signoff/pending`.
 
-| Row of the specification | Limit | Worst | Where | Bench |
-|---|---|---|---|---|
-| Main function, codes 0, 1, 2, 4 ... 64, 127, 128, 255 | 1 LSB | 0.0097 LSB | ff_hot | codes |
-| Full scale after trim, code 255, OUT at 0.9 V | 7.88 to 8.12 uA | 7.962 uA (trim code 12) | ss_cold | fullscale |
-| Output noise at 1 kHz, code 255 | 4 pA/rtHz | 2.12 pA/rtHz | ff_hot | noise |
-| Compliance, OUT 0.55 to 1.4 V | 0.5% | 0.014% | ff_hot | compliance |
-| V_DS2 - V_DSAT2 of the MSB cell at OUT = 0.55 V | 50 mV (design target) | 104 mV | ss_cold | compliance |
-| Major-carry DNL, 30 samples | 0.8 LSB | 0.38 LSB | tt | carry |
-| Settling, 0 to 255, to 0.5 LSB of the DC value | 3 us | 1.33 us | ff_hot | settle |
-| Supply current at code 0, dump included | 24 uA | 13.0 uA | tt | supply |
-| Supply current at code 255 | 24 uA | 5.0 uA | tt | supply |
-| Trim span below and above the middle | 22% | 22.27% | ss_cold | trim |
-| Trim step | 1.5% | 1.439% | ff_hot | trim |
-| Trim step, 30 samples, trim mirror alone (project row) | 1.5% | 1.491% | tt | trim_block |
-| Trim span, 30 samples, trim mirror alone (project row) | 22% | 22.13% | tt | trim_block |
-| Endpoint INL before and after trim, model agreement | 1 LSB, 1% | not built | | model |
-| Noise at 10 Hz (stretch) | 15 pA/rtHz | 143 pA/rtHz, unmet | ff_hot | noise |
-| DNL over all codes (stretch) | 0.5 LSB | not built | | model |
+| Row of the specification | Limit | Worst | Where | Array | Bench |
+|---|---|---|---|---|---|
+| Main function, codes 0, 1, 2, 4 ... 64, 127, 128, 255 | 1 LSB | 0.021 LSB | ff_hot | extracted | codes |
+| Full scale after trim, code 255, OUT at 0.9 V, IREF 1.00 uA | 7.88 to 8.12 uA | 7.962 uA (trim code 12) | ss_cold | extracted | fullscale |
+| Full scale after trim, IREF 0.80 uA (project row) | 7.88 to 8.12 uA | 8.024 uA (trim code 29) | ff_hot | extracted | fullscale |
+| Full scale after trim, IREF 1.20 uA (project row) | 7.88 to 8.12 uA | 7.961 uA (trim code 1) | ss_cold | extracted | fullscale |
+| Output noise at 1 kHz, code 255 | 4 pA/rtHz | 2.07 pA/rtHz | ff_hot | extracted | noise |
+| Output noise at 1 kHz, code 255 | 4 pA/rtHz | 2.10 pA/rtHz | ff_hot | schematic | noise |
+| Compliance, OUT 0.55 to 1.4 V | 0.5% | 0.020% | ff_hot | extracted | compliance |
+| Compliance, the array alone (`signoff/dac_array.toml`) | 0.5% | 0.014% | ff_hot | extracted | compliance |
+| Major-carry DNL, 30 samples | 0.8 LSB | 0.38 LSB | tt | schematic | carry |
+| Settling, 0 to 255, to 0.5 LSB of the DC value | 3 us | 1.54 us | ff_hot | extracted | settle |
+| Supply current at code 0, dump included | 24 uA | 13.0 uA | tt | extracted | supply |
+| Supply current at code 255 | 24 uA | 5.0 uA | tt | extracted | supply |
+| Trim span below and above the middle | 22% | 22.27% | ss_cold | extracted | trim |
+| Trim step | 1.5% | 1.439% | ff_hot | extracted | trim |
+| Trim step, 30 samples, trim mirror alone (project row) | 1.5% | 1.486% | tt | none | trim_block |
+| Trim span, 30 samples, trim mirror alone (project row) | 22% | 22.25% | tt | none | trim_block |
+| Trim reach, IREF 0.80 uA at code 31 and 1.20 uA at code 0, 30 samples (project rows) | 1% beyond 8.00 uA | 1.92% and 1.60% | tt | none | trim_block |
+| Charge onto GLINE for a 0-to-255 step (project row) | 4 fC | 2.14 fC | ff_hot | extracted | gline_charge |
+| Endpoint INL before and after trim, model agreement | 1 LSB, 1% | not built | | | model |
+| Noise at 10 Hz (stretch) | 15 pA/rtHz | 95 pA/rtHz, unmet | ff_hot | extracted | noise |
+| DNL over all codes (stretch) | 0.5 LSB | not built | | | model |
 
-The noise bench adds the filter resistor's 4kT/R by an AC injection across it, because the kit's res_xhigh_po body is silent in .noise, and it applies the kit's temperature coefficient, which ngspice drops. At ff_hot that term is 1.40 pA/rtHz of the 2.12.
+The array's own configuration, `signoff/dac_array.toml`, ends SIGNOFF PASS: zero DRC errors in the kit's KLayout deck and in Magic, an LVS match with the dummies dropped, and the compliance row at every corner. The macro's configuration ends SIGNOFF OPEN, with only the model's three rows open. Both planted faults are caught: CODE2 and CODE3 swapped give 4.0 LSB on main_function_typical, and GLINE's trunk drawn beside D7's without its shield puts 22 to 28 fC onto GLINE.
 
-The 10 Hz noise is a stretch row of the specification. The filter does not attenuate there, and meeting it would need about 16 times the filter's sqrt(R) C.
+The noise bench adds the filter resistor's 4kT/R by an AC injection across it, because the kit's res_xhigh_po body is silent in .noise, and it applies the kit's temperature coefficient, which ngspice drops. At ff_hot that term is 1.35 pA/rtHz of the 2.07. The extracted figure is lower than the schematic one because the drawn array adds about 4 pF of wiring to the gate line, where the schematic estimate has 0.4 pF.
+
+The 10 Hz noise is a stretch row of the specification. The filter does not attenuate there, and the resistor alone gives about 93 pA/rtHz at ff_hot. Meeting it would need about 16 times the filter's sqrt(R) C.
+
+The corners were also crossed, outside CI, at ss with 1.62 V and 85 C, ff with 1.62 V and 85 C, ff with 1.98 V and -20 C, and with the passives against the transistors (ss_cold with low R and C, ff_hot with high R and C). Every row holds at every crossing, and the margins of the array's source and cascode stay positive (M4 keeps 36 mV at 85 C). The record of corner crossings has each figure with its command.
 
 ## Ports
 
