@@ -57,7 +57,7 @@ CROSSING_RUNS := $(foreach corner,$(CROSSING_CORNERS),$(CROSSING_BENCHES:%=%/$(c
 
 .PHONY: crossings
 
-crossings: netlists
+crossings: netlists layout
 	rm -rf $(CROSSING_OUT)
 	@for run in $(CROSSING_RUNS); do \
 	  bench=$${run%/*}; corner=$${run#*/}; \

@@ -96,7 +96,7 @@ The plan was reviewed twice before design work by reviewers who had only the spe
      - I_t at trim code 12 spread with a sigma of 2.3% over 30 samples, nearly all from the PMOS fold pair (two W 8 um, L 2 um copies each). With IREF at 0.80 uA, 3 of 30 samples could not reach 1.00 uA at code 31, and with 1.20 uA, 6 of 30 could not come down at code 0.
      - serious
      - P1, P2 and P5 are W 64 um, L 16 um per copy at the same W/L, which cuts their mismatch eightfold. Rows trim_reach_up_mismatch and trim_reach_down_mismatch hold I_t at code 31 with 0.80 uA above, and at code 0 with 1.20 uA below, the 1.0039 uA of 8.00 uA full scale by at least 1%, which covers the array's gain error and the drift between corners.
-     - The two reach rows over 30 samples at tt (worst 1.92% up and 1.60% down, where the first fold gave -2.12% and -3.28%). The sigma at code 12 is 0.30%. The 10 Hz noise fell from 143 to 97 pA/rtHz at ff_hot.
+     - The two reach rows over 30 samples at tt, trim mirror alone on its schematic (worst 1.92% up and 1.60% down, where the first fold gave -2.12% and -3.28%). The sigma at code 12 is 0.30%. The 10 Hz noise fell from 143 to 97 pA/rtHz at ff_hot (noise testbench, schematic).
    * - DR-10
      - Once the array is drawn, every bench of the macro simulates its extracted netlist, where inner nets are named by position, so a probe inside a unit cell voids the run.
      - serious

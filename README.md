@@ -16,11 +16,11 @@ Meanta is an 8-bit current-sinking DAC hard macro on SKY130. It cancels ambient 
 
 The 1 uA from the host enters an NMOS input diode of 66 units. Each unit is 21 segments of W 0.42 um, L 18.3 um in series (the leaf `trim_unit`), for about 0.2% matching. The diode's copies, a base branch of 54 units and binary branches of 1, 2, 4, 8 and 16 units, sum to I_t = IREF (54 + k) / 66 for trim code k. Each copy sits behind an identical steering pair, so a cleared bit sends its current to VDD and every branch node stays put. A cascoded PMOS mirror of W 64 um, L 16 um devices folds I_t into the reference, 32 unit cells placed in the array, and sources 1.5 I_t into the bias diode. The fold devices are that large because their mismatch, not the trim units', decides whether a part with a reference 20% off can still be trimmed.
 
-The array cell is a unit source M2 (three W 0.42 um, L 18.3 um segments in series, because the kit's models stop at L 20.2 um), a cascode M4 and an NMOS switch pair that steers 31.4 nA to OUT or to VDD. The cascode gate comes from the high-swing bias diode M5, sized just below a quarter of the W/L of the 32-cell reference and fed 1.5 times its current. M2 then runs about 0.1 V above its saturation voltage at every corner, and the cell's output resistance approaches gm ro^2 down to 0.55 V at OUT. A 180 MOhm res_xhigh_po and 70 pF of MIM filter the gate line (corner near 9 Hz), which sets the output noise at 1 kHz. The switch drivers skew their last stages so that the complementary gates cross high and one switch of a pair always conducts.
+The array cell is a unit source M2 (three W 0.42 um, L 18.3 um segments in series, because the kit's models stop at L 20.2 um), a cascode M4 and an NMOS switch pair that steers 31.4 nA to OUT or to VDD. The cascode gate comes from the high-swing bias diode M5, sized just below a quarter of the W/L of the 32-cell reference and fed 1.5 times its current. M2 then runs 97 mV or more above its saturation voltage at every corner and crossing (headroom testbench, schematic), and the cell's output resistance approaches gm ro^2 down to 0.55 V at OUT. A 180 MOhm res_xhigh_po and 70 pF of MIM filter the gate line (corner near 9 Hz by hand calculation), which sets the output noise at 1 kHz. The switch drivers skew their last stages so that the complementary gates cross high and one switch of a pair always conducts.
 
 ## Layout
 
-The current array is drawn by `layout/dac_array.tcl`, one Magic script that generates the unit cell's devices with the kit's device generators, places the cells in a grid and draws the grid's tracks. `make layout` writes the .mag cells to `build/layout`, and `signoff` writes the GDS and the extracted netlist from them. The array is signed off on its own by `signoff/dac_array.toml` (DRC, LVS, extraction and the compliance row), and the macro's configuration simulates it extracted, with its wiring capacitance.
+The current array is drawn by `layout/dac_array.tcl`, one Magic script that generates the unit cell's devices with the kit's device generators, places the cells in a grid and draws the grid's tracks. `make layout` writes the .mag cells to `build/layout` and prints each group's centroid offset, and `signoff` writes the GDS and the extracted netlist from them. The figures in the table come from the script's printout and from `signoff run signoff/dac_array.toml` in CI (area, wiring, and the capacitors of its extracted netlist). The array is signed off on its own by `signoff/dac_array.toml` (DRC, LVS, extraction and the compliance row), and the macro's configuration simulates it extracted, with its wiring capacitance.
 
 ![Drawn current array](doc/layout.png)
 
@@ -35,7 +35,7 @@ The current array is drawn by `layout/dac_array.tcl`, one Magic script that gene
 | Switch lines | D and DB of each row's bits in slots on metal2, faced row to row, with VSS between them and VCAS |
 | Dummies | every terminal of every device on VSS, so LVS drops them |
 
-The wiring that matters most is the coupling onto GLINE, because a charge put there decays only with the gate line's time constant of about 18 ms. The gline_charge testbench reads every capacitor between GLINE and another net from the extracted netlist, takes the nets' voltages from operating points at codes 0 and 255 with the amplifier's load, and sums the charge. It is about 2.1 fC (0.05 LSB), almost all of it from OUT, which moves 80 mV through the amplifier's 10 kOhm. D and DB couple equally and cancel.
+The wiring that matters most is the coupling onto GLINE, because a charge put there decays only with the gate line's time constant of 14 ms or more. The gline_charge testbench reads every capacitor between GLINE and another net from the extracted netlist, takes the nets' voltages from operating points at codes 0 and 255 with the amplifier's load, and sums the charge. In the sign-off run it is 1.96 to 2.14 fC over the corners (extracted, about 0.05 LSB), almost all of it from OUT, which moves 80 mV through the amplifier's 10 kOhm. D and DB couple equally and cancel.
 
 ## Results
 
@@ -105,7 +105,7 @@ You need the SKY130 PDK at `$PDK_ROOT`, ngspice, xschem, Magic, Netgen, KLayout,
 
 `meanta/trim.py` holds the tester's procedure. It waits 200 ms after power-up and 100 ms after each trial code, because the gate line settles with a time constant of 14 to 17 ms. It searches the five bits from the MSB, measures the result and its upper neighbour, and keeps the one nearer 8.00 uA. A reading that is missing, not finite or outside 4 to 14 uA fails the part, and so does a search that ends on code 0 or 31 without bracketing the target. The chosen code is re-measured and must lie within 8.00 uA +/-1.1% before it is programmed. A failed part raises `TrimError`, and nothing is programmed for it. The procedure takes the tester's `measure`, `apply`, `program` and `wait` as callbacks.
 
-The trim resolution depends on the reference. Near 8.00 uA one trim step is 8.00 uA / (54 + k), which is 1.20% at IREF 0.80 uA (code 29), 1.52% at 1.00 uA (code 12) and 1.82% at 1.20 uA (code 1). The procedure keeps the nearer of two codes, so the trim itself leaves at most 0.6%, 0.8% and 0.9% of error at those references.
+The trim resolution depends on the reference. From the trim law, near 8.00 uA one trim step is 8.00 uA / (54 + k), which is 1.20% at IREF 0.80 uA (code 29), 1.52% at 1.00 uA (code 12) and 1.82% at 1.20 uA (code 1). The procedure keeps the nearer of two codes, so the trim itself leaves at most 0.6%, 0.8% and 0.9% of error at those references.
 
 ## Layout of the repository
 
