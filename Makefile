@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 
-.PHONY: all setup netlists array codes test pytest signoff clean
+.PHONY: all setup netlists array model codes test pytest signoff clean
 
 all: codes
 
@@ -32,14 +32,21 @@ array:
 	$(PYTHON) spice/dac_array.py build/dac_array.spice
 	cmp build/dac_array.spice spice/dac_array.spice
 
-codes: netlists layout
+# Compile the behavioural model for ngspice's OSDI loader
+model: build/model/meanta.osdi
+
+build/model/meanta.osdi: model/meanta.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+
+codes: netlists layout model
 	signoff sim signoff/meanta.toml codes --corner tt
 
-pytest: setup netlists layout
+pytest: setup netlists layout model
 	$(PYTHON) -m pytest -v tests
 
 # Sign off every configuration: the drawn array alone, then the macro
-signoff: netlists layout
+signoff: netlists layout model
 	signoff run signoff/dac_array.toml
 	signoff run signoff/meanta.toml
 
@@ -57,7 +64,7 @@ CROSSING_RUNS := $(foreach corner,$(CROSSING_CORNERS),$(CROSSING_BENCHES:%=%/$(c
 
 .PHONY: crossings
 
-crossings: netlists layout
+crossings: netlists layout model
 	rm -rf $(CROSSING_OUT)
 	@for run in $(CROSSING_RUNS); do \
 	  bench=$${run%/*}; corner=$${run#*/}; \
@@ -80,6 +87,8 @@ crossings: netlists layout
 # Drawn current array: Magic draws the .mag cells, the LVS schematic joins the unit cell and the
 # typed array, and the plot renders the GDS that the drawing script writes
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+# The layout picture needs a Python with the klayout module
+PYTHON_EXE ?= $(PYTHON)
 
 .PHONY: layout layout-plot
 
@@ -107,7 +116,86 @@ TRIM_YIELD_RUN := signoff sim signoff/meanta.toml trim_block --corner tt --sampl
 
 .PHONY: trim-yield
 
-trim-yield: netlists
+trim-yield: netlists layout model
 	rm -rf $(TRIM_YIELD_OUT)
 	-$(TRIM_YIELD_RUN)
 	$(PYTHON) -m meanta.trim_yield --samples $(TRIM_YIELD_SAMPLES) --command "$(TRIM_YIELD_RUN)" $(TRIM_YIELD_OUT)/spec/values.csv doc/trim-yield.md
+
+# Noise split by block, outside CI: the noise_split testbench at tt and ff_hot on a configuration
+# that adds it to the macro's, recorded in doc/noise-split.md. A corner that fails stops the
+# target, because the record is written from whichever corners hold a run.
+NOISE_SPLIT_CONFIG := build/noisesplit.toml
+NOISE_SPLIT_OUT := build/signoff/noisesplit-record
+NOISE_SPLIT_RUN := signoff sim $(NOISE_SPLIT_CONFIG) noise_split --corner tt,ff_hot --samples 0 --out $(NOISE_SPLIT_OUT) -j 2
+
+# Gate line and power-up, outside CI: the gate_line testbench at each corner and the power-up
+# transient at ss_cold, recorded by hand in doc/power-up.md
+GATE_LINE_CONFIG := build/gateline.toml
+GATE_LINE_CORNERS := tt ss_cold ff_hot
+POWER_UP_LOG := build/signoff/power-up.log
+POWER_UP_RUN := signoff sim $(GATE_LINE_CONFIG) power_up --corner ss_cold --samples 0 --out build/signoff/gateline-power-up -j 2
+
+# The command benches take the noise bench's cells
+BENCH_CELLS := cell = ["gate_filter", "dac_array", "mirror_trim", "bias_cascode", "switch_driver"]
+WRITE_GATE_LINE_CONFIG := printf '%s\n' '\# Written by make gate-line and make power-up' 'include = "signoff/meanta.toml"' '' \
+	'[[bench]]' 'name = "gate_line"' 'command = "python3 benches/gate_line.py"' '$(BENCH_CELLS)' '' \
+	'[[bench]]' 'name = "power_up"' 'deck = "benches/power_up.sp"' > $(GATE_LINE_CONFIG)
+
+.PHONY: noise-split gate-line power-up
+
+noise-split: netlists layout model
+	printf '%s\n' '# Written by make noise-split' 'include = "signoff/meanta.toml"' '' \
+	  '[[bench]]' 'name = "noise_split"' 'command = "python3 benches/noise_split.py"' '$(BENCH_CELLS)' > $(NOISE_SPLIT_CONFIG)
+	rm -rf $(NOISE_SPLIT_OUT)
+	$(NOISE_SPLIT_RUN)
+	$(PYTHON) benches/noise_split.py --record doc/noise-split.md "$(NOISE_SPLIT_RUN)" $(NOISE_SPLIT_OUT)
+
+gate-line: netlists layout model
+	$(WRITE_GATE_LINE_CONFIG)
+	@for corner in $(GATE_LINE_CORNERS); do \
+	  command="signoff sim $(GATE_LINE_CONFIG) gate_line --corner $$corner --samples 0 --out build/signoff/gateline-$$corner -j 2"; \
+	  echo "gate-line: $$command"; \
+	  $$command || exit 1; \
+	done
+
+# Keep the transient's command, output and wall time in its log, which the record quotes
+power-up: netlists layout model
+	$(WRITE_GATE_LINE_CONFIG)
+	@mkdir -p $(dir $(POWER_UP_LOG))
+	@echo "power-up: $(POWER_UP_RUN) (about 5 minutes)"
+	@printf '$$ %s\n' "$(POWER_UP_RUN)" > $(POWER_UP_LOG); \
+	start=$$(date +%s); \
+	$(POWER_UP_RUN) >> $(POWER_UP_LOG) 2>&1; status=$$?; \
+	echo "elapsed $$(( $$(date +%s) - start )) s, exit $$status" >> $(POWER_UP_LOG); \
+	cat $(POWER_UP_LOG); \
+	exit $$status
+
+# Datasheet plots, outside CI: each plot from its own run at tt on a configuration that adds the
+# plot-only decks to the macro's. Every PNG names its generator and its run in its metadata.
+PLOTS_CONFIG := build/plots.toml
+PLOTS_FULL_SCALE_RUN := signoff sim $(PLOTS_CONFIG) trim --corner tt --at iref=0.8u,1u,1.2u --out build/signoff/plots-full_scale -j 2
+PLOTS_NOISE_RUN := signoff sim $(PLOTS_CONFIG) noise --corner tt --out build/signoff/plots-noise -j 2
+PLOTS_COMPLIANCE_RUN := signoff sim $(PLOTS_CONFIG) compliance_curve --corner tt --out build/signoff/plots-compliance -j 2
+PLOTS_STEP_RUN := signoff sim $(PLOTS_CONFIG) step_wave --corner tt --out build/signoff/plots-step -j 2
+
+# The linearity plot takes the model's mismatch samples from a whole sign-off run
+LINEARITY_RUN_DIR ?= build/signoff/meanta
+LINEARITY_RUN ?= signoff run signoff/meanta.toml
+
+.PHONY: plots
+
+plots: netlists layout model
+	printf '%s\n' '# Written by make plots' 'include = "signoff/meanta.toml"' '' \
+	  '[[bench]]' 'name = "compliance_curve"' 'deck = "benches/compliance_curve.sp"' '' \
+	  '[[bench]]' 'name = "step_wave"' 'deck = "benches/step_wave.sp"' 'may_fail = ["high_exit", "low_exit"]' > $(PLOTS_CONFIG)
+	$(PLOTS_FULL_SCALE_RUN)
+	$(PYTHON) doc/plot_full_scale.py build/signoff/plots-full_scale doc/full_scale.png --command "$(PLOTS_FULL_SCALE_RUN)"
+	$(PLOTS_NOISE_RUN)
+	$(PYTHON) doc/plot_noise.py build/signoff/plots-noise doc/noise.png --command "$(PLOTS_NOISE_RUN)"
+	$(PLOTS_COMPLIANCE_RUN)
+	$(PYTHON) doc/plot_compliance.py build/signoff/plots-compliance doc/compliance.png --command "$(PLOTS_COMPLIANCE_RUN)"
+	$(PLOTS_STEP_RUN)
+	$(PYTHON) doc/plot_step.py build/signoff/plots-step doc/step.png --command "$(PLOTS_STEP_RUN)"
+
+doc/linearity.png: $(LINEARITY_RUN_DIR)/spec/values.csv doc/plot_linearity.py doc/plot_common.py
+	$(PYTHON) doc/plot_linearity.py $(LINEARITY_RUN_DIR) $@ --command "$(LINEARITY_RUN)"

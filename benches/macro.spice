@@ -2,6 +2,9 @@
 
 .include ../spice/meanta.spice
 
+* KLU factors the extracted array's matrix in about half the time of the default solver
+.option klu
+
 * Defaults, which the corner's and a row's parameters override
 .param trim=12 iref=1u
 

@@ -16,37 +16,23 @@ def main():
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     temp_c = float(os.environ["SIGNOFF_TEMP"])
-    sheet = noise.SHEET_OHMS[os.environ.get("SIGNOFF_RES", "typ")]
 
     # Measure the filter resistor at the corner
     print("noise: filter resistance at the corner", flush=True)
-    deck = folder / "resistor.sp"
-    deck.write_text(f"""* filter resistor at the corner
-.include {header}
-.include {netlist}
-vacross top 0 10m
-xfilter top bottom 0 gate_filter
-vsense bottom 0 0
-.control
-set num_threads=1
-op
-let resistance = 0.01 / i(vsense)
-print resistance
-.endc
-.end
-""")
-    resistance = ngspice.figure(ngspice.run(deck, folder), "resistance") * noise.tempco_factor(temp_c, sheet)
+    model_resistance, resistance = noise.filter_resistance(folder, header, netlist, temp_c, os.environ.get("SIGNOFF_RES", "typ"))
+    correction = noise.filter_correction(model_resistance, resistance)
 
     # Noise on the configured netlists, extracted where drawn, and on the schematic array with its estimated wiring
-    figures = output_noise(folder, header, netlist, resistance, temp_c, "")
+    figures = output_noise(folder, header, netlist, resistance, temp_c, "", correction)
     schematic = cells.schematic_cells(netlist, folder)
-    figures.update(output_noise(folder, header, schematic, resistance, temp_c, "_schematic", cells.ARRAY_WIRES))
+    figures.update(output_noise(folder, header, schematic, resistance, temp_c, "_schematic", correction, cells.ARRAY_WIRES))
     figures["filter_mohm"] = resistance / 1e6
+    figures["filter_model_mohm"] = model_resistance / 1e6
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
 
-def output_noise(folder, header, netlist, resistance, temp_c, tag, wires=None):
+def output_noise(folder, header, netlist, resistance, temp_c, tag, correction, wires=None):
     """.noise and the transfer from a current across the filter resistor, code 255, OUT held at 0.9 V, with the resistor's term added."""
     print(f"noise: .noise and resistor transfer at code 255 on {netlist}", flush=True)
     root = pathlib.Path(__file__).resolve().parents[1]
@@ -55,8 +41,10 @@ def output_noise(folder, header, netlist, resistance, temp_c, tag, wires=None):
     deck.write_text(f"""* output noise at code 255
 .include {netlist}
 .include {root}/benches/macro.spice
+* Return to the default solver, because ngspice runs no .noise on the KLU that the macro selects
+.option sparse
 .include {root}/benches/code255.spice
-{extra}vhold out 0 0.9
+{extra}{correction}vhold out 0 0.9
 hsense sense 0 vhold 1
 iinject xdut.gref xdut.gline dc 0 ac 1
 vinput input 0 dc 0 ac 1

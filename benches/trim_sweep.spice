@@ -33,4 +33,12 @@ print currents
 echo "span_down_pct = $&span_down"
 echo "span_up_pct = $&span_up"
 echo "step_max_pct = $&step_max"
+
+* Write the current at each trim code after the figures, from a plot of its own whose scale is the code
+setplot new
+let trim_code = vector(32)
+let current = const.currents
+setscale trim_code
+wrdata trim_sweep.txt current
+setplot const
 .endc

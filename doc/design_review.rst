@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before design work by reviewers who had only the specification and the plan. The first review found DR-1 to DR-9. The second added R2-1 to R2-3, each worked through the plan by hand and then checked here with the shortest simulation that shows it. A third review re-measured the first transistor-level cut with its own decks and found R3-1 to R3-5. The plan for the drawn array was reviewed before it was drawn and gave DR-10 to DR-14 and DR-19. Every case below held for the design it was found in. No limit of the specification was eased to meet any of them.
+The plan was reviewed twice before design work by reviewers who had only the specification and the plan. The first review found DR-1 to DR-9. The second added R2-1 to R2-3, each worked through the plan by hand and then checked here with the shortest simulation that shows it. A third review re-measured the first transistor-level cut with its own decks and found R3-1 to R3-5. The plan for the drawn array was reviewed before it was drawn and gave DR-10 to DR-14. The plan for the behavioural model, the datasheet and the drawn array's benches was read once more against the first cut's files and gave DR-15 to DR-19. Every case below held for the design it was found in. No limit of the specification was eased to meet any of them.
 
 .. list-table::
    :header-rows: 1
@@ -40,7 +40,7 @@ The plan was reviewed twice before design work by reviewers who had only the spe
    * - DR-6
      - The gate line settles with 14 to 17 ms, so an early reading is low, and ngspice drops the filter resistor's temperature coefficient.
      - moderate
-     - The procedure waits 200 ms after power-up and 100 ms after each trial code. The noise bench applies the kit's coefficient to the resistor that it adds.
+     - The procedure waited 200 ms after power-up and 100 ms after each trial code, which DR-18 found too short, so it now waits 260 ms and 160 ms. The noise bench applies the kit's coefficient to the resistor that it adds.
      - Trim test with a settling part. Noise rows print the resistor value used.
    * - DR-7
      - A transient inherits the operating point's gate line, so a false operating point passes codes, settling and supply.
@@ -63,7 +63,7 @@ The plan was reviewed twice before design work by reviewers who had only the spe
      - The codes bench also steps 2, 4, 8, 16, 32 and 64, and its error covers every code it steps.
      - Codes bench. The planted fault that swaps CODE2 and CODE3 fails main_function_typical.
    * - R2-2
-     - 0.3 fF between each cell's switched node and gline kicks gline by 1 LSB, which recovers with the 14 ms filter, yet a settling figure taken against the end of the record passes.
+     - 0.3 fF between each cell's switched node and gline kicks gline by 1 LSB, which recovers with the gate line's time constant of 13 to 27 ms, yet a settling figure taken against the end of the record passes.
      - serious
      - The step bench settles against the DC code-255 current of the same netlist and corner, and refuses a figure when the record ends 0.5 LSB or more from it. gline must be shielded from the switched nodes in the layout.
      - Step bench. With 0.3 fF per cell planted at ff_hot the record ends 1.0 LSB low and no settling figure is printed. The layout rule stands with the array layout in the pending list.
@@ -122,6 +122,26 @@ The plan was reviewed twice before design work by reviewers who had only the spe
      - serious
      - The gline_charge bench sums C(GLINE, X) (V_X(255) - V_X(0)) over the extracted array's coupling capacitors with the net voltages of two operating points, and a row holds it to 4 fC at every corner. The layout's planted fault draws GLINE's trunk beside D7's without a shield.
      - gline_charge row at every corner, 2.14 fC at most, extracted. The planted layout fault fails it with 22 to 28 fC. The first drawing put 23 fC onto GLINE through OUT's track beside it, which a VSS plate on metal3 now covers.
+   * - DR-15
+     - Once dac_array has its layout, the configuration simulates the array extracted from the layout alone. A planted fault that rewires one cell in the SPICE array and its generator leaves the layout as it was, so no model figure moves. Moving a cell between bit groups also leaves codes 127 and 128 with their unit counts, so the carry row cannot stand in.
+     - serious
+     - The model's planted fault patches the layout script and the array generator together and remakes the layout, so that DRC and LVS still pass and only the linearity moves. Two bit-6 cells drawn on bit 5's switch lines make bit 6 62 cells and bit 5 34.
+     - The planted fault fails the inl row with 1.94 to 2.25 LSB over the 30 samples, where the design gives 0.26 LSB at most (sign-off run, model). The patched copy passes DRC and LVS.
+   * - DR-16
+     - Endpoint INL is divided by the endpoint LSB, so a common scale factor cancels, and a model that scales one set of bit currents by the trim law prints the same INL at every trim code. At IREF 1.00 uA the procedure also finds code 12, so untrimmed and trimmed would compare code 12 with itself.
+     - serious
+     - The model bench runs with IREF at 0.80 uA. Untrimmed is trim code 12, where full scale is near 6.4 uA, and trimmed is the code that the procedure finds on the model, near 29. The array's bit-group currents come from runs of the array alone at each code's reference current, and the bench prints inl_change_lsb.
+     - inl and inl_trimmed rows over 30 samples at tt (sign-off run, model): 0.257 LSB untrimmed and 0.238 LSB trimmed at worst, with inl_change_lsb between -0.019 and -0.006 LSB and the search ending on trim code 28 or 29.
+   * - DR-17
+     - A model bench that searches trim on the whole macro costs about 20 minutes on 8 cores for 30 samples, and a fault on a sampled row runs them again, which leaves nothing of CI's 30 minutes for the rest.
+     - serious
+     - Each run simulates blocks only, the trim mirror alone at 32 codes and the array alone fed a bench current, searches trim on the model and simulates the whole macro once, at the code found, for fs_error_pct. The array runs on KLU with fixed gmin steps and saves only its output current (note on the model bench's run time).
+     - The model bench took 74 s of one core a run, 33 runs in the sign-off run, and the planted model fault 17 minutes on its two cores for 30 samples. The CI time is given with the README's results.
+   * - DR-18
+     - The gate line's time constant was quoted as 14 to 17 ms. With the array's gates and wiring on the line it is longer, and the models drop the filter resistor's temperature coefficient, which raises it further at -20 C. The procedure's 200 ms and 100 ms waits were set from the shorter figure.
+     - minor
+     - The gate_line testbench takes R at each corner with the coefficient applied by hand and C_gline from an AC run: 19.3 ms at tt, 27.4 ms at ss_cold and 13.1 ms at ff_hot. At ss_cold the output needs 226 ms after power-up and 132 ms after the search's first write to come within 0.5 LSB, so the waits are now 260 ms and 160 ms.
+     - ``make gate-line`` and ``make power-up`` (extracted array), recorded in the record of power-up and trim settling. The power-up transient at ss_cold settles in 221 ms. Trim tests pin both waits against the tails at ss_cold.
    * - DR-19
      - Reading ports only would also drop the filter resistor's noise injection and the gref and gline checks, which are nets of the top level, and the noise row would pass without the resistor term.
      - minor

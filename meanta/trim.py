@@ -29,8 +29,8 @@ class TrimProcedure:
     tolerance_pct: float = 1.1
     reading_min_ua: float = 4.0
     reading_max_ua: float = 14.0
-    power_up_wait_s: float = 0.200
-    settle_wait_s: float = 0.100
+    power_up_wait_s: float = 0.260  # 226 ms to 0.5 LSB at ss_cold, so 34 ms (1.2 tau) of margin
+    settle_wait_s: float = 0.160  # 132 ms after the write of code 16 at ss_cold, so 28 ms (1.0 tau) of margin
 
     def run(
         self,

@@ -13,6 +13,14 @@ from meanta.trim import TrimError, TrimProcedure
 CASES = Path(__file__).parent / "cases" / "trim_devices.toml"
 TARGET_UA = 8.00
 TOLERANCE_PCT = 1.1
+POWER_UP_WAIT_S = 0.260
+SETTLE_WAIT_S = 0.160
+
+# Gate line at ss_cold, its slowest corner (gate_line bench, extracted array): tau, and the
+# exponential tails after power-up and after the search's write of code 16 over code 0, in LSB
+SLOWEST_TAU_MS = 27.417
+POWER_UP_TAIL_LSB = 1881
+WRITE_TAIL_LSB = 62.1
 
 
 def full_scale_ua(iref_ua, code):
@@ -102,11 +110,11 @@ def nearest_code(iref_ua):
 def assert_waits(dut):
     # Check the power-up wait comes first and alone
     assert dut.events[0][0] == "wait"
-    assert dut.events[0][1] == pytest.approx(0.200)
+    assert dut.events[0][1] == pytest.approx(POWER_UP_WAIT_S)
     waits = [event[1] for event in dut.events if event[0] == "wait"]
-    assert waits == pytest.approx([0.200] + [0.100] * len(dut.applied))
+    assert waits == pytest.approx([POWER_UP_WAIT_S] + [SETTLE_WAIT_S] * len(dut.applied))
 
-    # Check every apply is followed by a 100 ms wait and then a reading
+    # Check every apply is followed by the settle wait and then a reading
     body = dut.events[1:]
     if body and body[-1][0] == "program":
         body = body[:-1]
@@ -114,7 +122,7 @@ def assert_waits(dut):
     for index in range(0, len(body), 3):
         apply, wait, measure = body[index:index + 3]
         assert apply[0] == "apply"
-        assert wait == ("wait", pytest.approx(0.100))
+        assert wait == ("wait", pytest.approx(SETTLE_WAIT_S))
         assert measure == ("measure",)
 
 
@@ -176,6 +184,42 @@ def test_settling_device():
     assert dut.tau_s == pytest.approx(0.017)
     assert_trimmed(dut, result, case["code"])
     assert dut.applied[:5] == [16, 8, 12, 14, 13]
+
+
+def test_waits_cover_the_slowest_gate_line():
+    procedure = TrimProcedure()
+    assert procedure.power_up_wait_s == pytest.approx(POWER_UP_WAIT_S)
+    assert procedure.settle_wait_s == pytest.approx(SETTLE_WAIT_S)
+
+    # Decay each tail over its wait, and keep one tau in hand
+    tau_s = SLOWEST_TAU_MS * 1e-3
+    power_up = POWER_UP_TAIL_LSB * math.exp(-procedure.power_up_wait_s / tau_s)
+    write = WRITE_TAIL_LSB * math.exp(-procedure.settle_wait_s / tau_s)
+    print(f"ss_cold: {power_up:.3f} LSB left after power-up, {write:.3f} LSB after the write of code 16")
+    assert power_up < 0.5 / math.e
+    assert write < 0.5 / math.e
+
+    # Check the old waits would have failed
+    assert POWER_UP_TAIL_LSB * math.exp(-0.200 / tau_s) > 0.5
+    assert WRITE_TAIL_LSB * math.exp(-0.100 / tau_s) > 0.5
+
+
+def test_readings_settle_on_the_slowest_gate_line():
+    dut = FakeDut(1.00, tau_ms=SLOWEST_TAU_MS)
+    errors = []
+
+    # Record each reading against the settled law of the code applied
+    def measure():
+        value = FakeDut.measure(dut)
+        errors.append(abs(value - dut.final_ua) / (dut.final_ua / 255))
+        return value
+
+    dut.measure = measure
+    result = dut.run(TrimProcedure())
+    print(f"tau {SLOWEST_TAU_MS} ms: code {result.code}, worst reading {max(errors):.3f} LSB off")
+    assert_trimmed(dut, result, 12)
+    assert len(errors) == 8
+    assert max(errors) < 0.5
 
 
 @pytest.mark.parametrize("name", FAILING)

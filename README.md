@@ -18,6 +18,12 @@ The 1 uA from the host enters an NMOS input diode of 66 units. Each unit is 21 s
 
 The array cell is a unit source M2 (three W 0.42 um, L 18.3 um segments in series, because the kit's models stop at L 20.2 um), a cascode M4 and an NMOS switch pair that steers 31.4 nA to OUT or to VDD. The cascode gate comes from the high-swing bias diode M5, sized just below a quarter of the W/L of the 32-cell reference and fed 1.5 times its current. M2 then runs 97 mV or more above its saturation voltage at every corner and crossing (headroom testbench, schematic), and the cell's output resistance approaches gm ro^2 down to 0.55 V at OUT. A 180 MOhm res_xhigh_po and 70 pF of MIM filter the gate line (corner near 9 Hz by hand calculation), which sets the output noise at 1 kHz. The switch drivers skew their last stages so that the complementary gates cross high and one switch of a pair always conducts.
 
+The macro holds no logic. CODE and TRIM drive the transistor-level switch drivers and steering pairs directly, so no logic fault applies and none is planted. Nor does it hold a feedback amplifier or a self-biased block, because every bias derives from the current into IREF, so no stability or start-up row applies. The power-up transient starts from zero with VDD and IREF ramping together, and every node reaches its DC value (record of power-up and trim settling).
+
+## Behavioural model
+
+`model/meanta.va` is a Verilog-A model of the macro, compiled by OpenVAF in `make`. Its output current is the sum of the bit groups' currents that the code selects, times the array's relative output conductance and a tanh compliance knee, both normalised to 1 at 0.9 V. The model bench (`benches/model.py`) fills it from block runs at one corner and mismatch sample: the trim mirror alone at each of the 32 trim codes, and the array alone fed each code's reference and bias currents, with its bit groups one at a time and its output swept below the knee. It then searches the trim code on the model with the production procedure, evaluates all 256 codes, and simulates the whole macro once at the code found to compare full scale. It runs with IREF at 0.80 uA, so that the untrimmed model (trim code 12, full scale near 6.4 uA) and the trimmed one (near code 29) differ in more than scale, which endpoint INL would cancel.
+
 ## Layout
 
 The current array is drawn by `layout/dac_array.tcl`, one Magic script that generates the unit cell's devices with the kit's device generators, places the cells in a grid and draws the grid's tracks. `make layout` writes the .mag cells to `build/layout` and prints each group's centroid offset, and `signoff` writes the GDS and the extracted netlist from them. The figures in the table come from the script's printout and from `signoff run signoff/dac_array.toml` in CI (area, wiring, and the capacitors of its extracted netlist). The array is signed off on its own by `signoff/dac_array.toml` (DRC, LVS, extraction and the compliance row), and the macro's configuration simulates it extracted, with its wiring capacitance.
@@ -28,18 +34,18 @@ The current array is drawn by `layout/dac_array.tcl`, one Magic script that gene
 |---|---|
 | Grid | 16 columns by 18 rows of active sites (255 cells, 32 reference cells and one spare), inside a ring of dummy cells, 18 by 20 sites in all |
 | Site | 21.2 um wide, 6.8 um tall (9.6 um in the two middle rows, which carry the switch lines of bits 4 to 0) |
-| Area | 57,648 um², the bounding box of the GDS that Magic writes (`dac_array.area_um2`); the trim mirror, filter and bias are not drawn yet, and the whole macro is estimated at about 0.14 mm² from the drawn array and the gate and resistor areas of the rest (trim units 0.027 mm², fold 0.007 mm², filter resistor 0.025 mm², MIM above them) |
+| Area | 57,648 um², the bounding box of the GDS that Magic writes (`dac_array.area_um2`); the trim mirror, filter and bias are not drawn yet, and the whole macro is estimated at about 0.18 mm² from the drawn array and the footprints of the kit's device generators for the rest (trim mirror's 3,507 long segments 0.086 mm², fold 0.008 mm², filter resistor 0.023 mm², MIM above them), or about 0.23 mm² with the trim mirror at the array's density (datasheet, Area) |
 | Wiring | 13.3 pF extracted in all (`dac_array.wiring_fF`), 1.5 pF of it on OUT, under the 2 pF that the amplifier's 20 pF allows, and 4.6 pF on GLINE, almost all to VSS |
 | Matching | Every group is point-symmetric about the centre, so its centroid lies on it; bit 0 is one cell, placed next to the centre at 0.50 by 0.71 site pitches, and pairs with the spare site |
 | Gate line | GLINE runs on metal2 over each row's M2 devices, between VSS tracks, under a VSS plate on metal3 |
 | Switch lines | D and DB of each row's bits in slots on metal2, faced row to row, with VSS between them and VCAS |
 | Dummies | every terminal of every device on VSS, so LVS drops them |
 
-The wiring that matters most is the coupling onto GLINE, because a charge put there decays only with the gate line's time constant of 14 ms or more. The gline_charge testbench reads every capacitor between GLINE and another net from the extracted netlist, takes the nets' voltages from operating points at codes 0 and 255 with the amplifier's load, and sums the charge. In the sign-off run it is 1.96 to 2.14 fC over the corners (extracted, about 0.05 LSB), almost all of it from OUT, which moves 80 mV through the amplifier's 10 kOhm. D and DB couple equally and cancel.
+The wiring that matters most is the coupling onto GLINE, because a charge put there decays only with the gate line's time constant, 13.1 ms at ff_hot to 27.4 ms at ss_cold (gate_line testbench, extracted array). The gline_charge testbench reads every capacitor between GLINE and another net from the extracted netlist, takes the nets' voltages from operating points at codes 0 and 255 with the amplifier's load, and sums the charge. In the sign-off run it is 1.96 to 2.14 fC over the corners (extracted, about 0.05 LSB), almost all of it from OUT, which moves 80 mV through the amplifier's 10 kOhm. D and DB couple equally and cancel.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/meanta.toml` in `.ci/run` on a clean clone of this design, except where a row names another run. The drawn current array is simulated as its extracted netlist with wiring capacitance (extracted), and the other blocks as their xschem netlists with junction areas (schematic). The specification takes two rows from the schematic array: their benches put the schematic array and its estimated wire loads in place of the extracted one. Note that signoff labels every row "met on the schematic" and writes `schematic` in its `spec/values.csv`, although each run's cells file holds the extracted array; the Array column gives the netlist that each bench ran. Worst means the worst of the corners tt, ss_cold (ss, 1.62 V, -20 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C), or of 30 fixed-seed mismatch samples at tt where a row says so. The behavioural model is not built, so its rows stand open in `signoff/pending`.
+Every figure below comes from `signoff run signoff/meanta.toml` in `.ci/run` on a clean clone of this design, except where a row names another run. The drawn current array is simulated as its extracted netlist with wiring capacitance (extracted), and the other blocks as their xschem netlists with junction areas (schematic). The specification takes two rows from the schematic array: their benches put the schematic array and its estimated wire loads in place of the extracted one. Note that signoff labels every row "met on the schematic" and writes `schematic` in its `spec/values.csv`, although each run's cells file holds the extracted array; the Array column gives the netlist that each bench ran. Worst means the worst of the corners tt, ss_cold (ss, 1.62 V, -20 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C), or of 30 fixed-seed mismatch samples at tt where a row says so. The model rows come from the behavioural model fed with block runs of the extracted array and the trim mirror (model).
 
 | Row of the specification | Limit | Worst | Where | Array | Bench |
 |---|---|---|---|---|---|
@@ -61,15 +67,19 @@ Every figure below comes from `signoff run signoff/meanta.toml` in `.ci/run` on 
 | Trim span, 30 samples, trim mirror alone (project row) | 22% | 22.25% | tt | none | trim_block |
 | Trim reach, IREF 0.80 uA at code 31 and 1.20 uA at code 0, 30 samples (project rows) | 1% beyond 8.00 uA | 1.92% and 1.60% | tt | none | trim_block |
 | Charge onto GLINE for a 0-to-255 step (project row) | 4 fC | 2.14 fC | ff_hot | extracted | gline_charge |
-| Endpoint INL before and after trim, model agreement | 1 LSB, 1% | not built | | | model |
-| Noise at 10 Hz (stretch) | 15 pA/rtHz | 95 pA/rtHz, unmet | ff_hot | extracted | noise |
-| DNL over all codes (stretch) | 0.5 LSB | not built | | | model |
+| Endpoint INL, untrimmed (trim code 12, IREF 0.80 uA), 30 samples | 1 LSB | 0.257 LSB | tt | model | model |
+| Endpoint INL at the searched trim code (28 or 29), 30 samples | 1 LSB | 0.238 LSB | tt | model | model |
+| Model against transistors, full scale at the searched trim code | 1% | 0.0093% | ss_cold | model, extracted | model |
+| Noise at 10 Hz (stretch) | 15 pA/rtHz | 88.2 pA/rtHz, unmet | ff_hot | extracted | noise |
+| DNL over all codes at the searched trim code (stretch), 30 samples | 0.5 LSB | 0.311 LSB | tt | model | model |
 
-The array's own configuration, `signoff/dac_array.toml`, ends SIGNOFF PASS: zero DRC errors in the kit's KLayout deck and in Magic, an LVS match with the dummies dropped, and the compliance row at every corner. The macro's configuration ends SIGNOFF OPEN, with only the model's three rows open. Both planted faults are caught: CODE2 and CODE3 swapped give 4.0 LSB on main_function_typical, and GLINE's trunk drawn beside D7's without its shield puts 22 to 28 fC onto GLINE.
+The array's own configuration, `signoff/dac_array.toml`, ends SIGNOFF PASS: zero DRC errors in the kit's KLayout deck and in Magic, an LVS match with the dummies dropped, and the compliance row at every corner. The macro's configuration ends SIGNOFF PASS. Its three planted faults are caught: CODE2 and CODE3 swapped give 4.0 LSB on main_function_typical, GLINE's trunk drawn beside D7's without its shield puts 22 to 28 fC onto GLINE, and two bit-6 cells drawn on bit 5's switch lines, with the generator following so that DRC and LVS still pass, give 1.94 to 2.25 LSB of INL over the 30 samples.
+
+The model's untrimmed and trimmed INL differ by 0.006 to 0.019 LSB in every sample, because the array's currents are taken at each trim code's own reference current. Its full scale agrees with the whole macro's to 0.0005% at tt, 0.0093% at ss_cold and 0.0038% at ff_hot, in the nominal runs. In a mismatch sample the macro draws its array's mismatch apart from the array-alone run, so the bench's fs_error_pct there compares two different arrays and no row reads it.
 
 The noise bench adds the filter resistor's 4kT/R by an AC injection across it, because the kit's res_xhigh_po body is silent in .noise, and it applies the kit's temperature coefficient, which ngspice drops. At ff_hot that term is 1.35 pA/rtHz of the 2.07. The extracted figure is lower than the schematic one because the drawn array adds about 4 pF of wiring to the gate line, where the schematic estimate has 0.4 pF.
 
-The 10 Hz noise is a stretch row of the specification. The filter does not attenuate there, and the resistor alone gives about 93 pA/rtHz at ff_hot. Meeting it would need about 16 times the filter's sqrt(R) C.
+The 10 Hz noise is a stretch row of the specification, and it is missed: 88.2 pA/rtHz at ff_hot on the extracted array, 85.4 pA/rtHz of it from the filter resistor. 10 Hz lies close to the filter's pole, 8.2 Hz at tt and 12.1 Hz at ff_hot, so the filter passes most of the resistor's noise there. With R unchanged, meeting the row would take 7.9 times the gate line's capacitance at tt and 10.1 times at ff_hot (about 1.0 nF in place of 98 pF, 0.45 mm² more cap_mim_m3_1), and with C unchanged it would take 60 times the resistance. The gate line's time constant, and the trim waits with it, would grow by the same factor (record of the noise split by block, `make noise-split`).
 
 The corners were also crossed, outside CI, at ss with 1.62 V and 85 C, ff with 1.62 V and 85 C, ff with 1.98 V and -20 C, and with the passives against the transistors (ss_cold with low R and C, ff_hot with high R and C). Every row holds at every crossing, and the margins of the array's source and cascode stay positive (M4 keeps 36 mV at 85 C). The record of corner crossings has each figure with its command.
 
@@ -86,24 +96,28 @@ The corners were also crossed, outside CI, at ss with 1.62 V and 85 C, ff with 1
 
 ## Using the project
 
-You need the SKY130 PDK at `$PDK_ROOT`, ngspice, xschem, Magic, Netgen, KLayout, Python 3 with numpy and pytest, and `signoff`, the sign-off command that this project relies on. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+You need the SKY130 PDK at `$PDK_ROOT`, ngspice, xschem, Magic, Netgen, KLayout, OpenVAF, Python 3 with the packages in `requirements.txt`, and `signoff`, the sign-off command that this project relies on. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
 | `make` | netlists the leaf cells from their xschem schematics, checks the typed array netlist against its generator, draws the array, and runs the main job: the codes testbench at typical on the extracted array, which prints `error_lsb` |
 | `make test` | runs the Python tests, then `signoff run` on `signoff/dac_array.toml` and on `signoff/meanta.toml`, the whole sign-off |
 
-`.ci/run` installs what these use and calls `make test`. Three longer runs stay outside CI, and each records its results, failures included, in a generated file under `doc/`:
+`.ci/run` installs what these use and calls `make test`. The longer runs stay outside CI, and each records its results, failures included, under `doc/`:
 
 | Command | Record | What it runs |
 |---|---|---|
 | `make crossings` | [crossings](doc/crossings.md) | each block's shortest testbench at the five corner crossings (about 75 minutes) |
 | `make trim-yield` | [trim yield](doc/trim-yield.md) | the trim mirror alone over 300 mismatch samples at tt |
+| `make noise-split` | [noise split](doc/noise-split.md) | the output noise at 10 Hz split by block, at tt and ff_hot |
+| `make gate-line` | [power-up and trim settling](doc/power-up.md) | the gate line's time constant and settle times at each corner (the record is written from its log) |
+| `make power-up` | [power-up and trim settling](doc/power-up.md) | the power-up and trim-write transient of the whole macro at ss_cold (about 5 minutes) |
+| `make plots` | `doc/*.png` | the datasheet's plots, each from its own run |
 | `make layout-plot` | `doc/layout.png` | the picture of the drawn array, from the built GDS |
 
 ## Production trim
 
-`meanta/trim.py` holds the tester's procedure. It waits 200 ms after power-up and 100 ms after each trial code, because the gate line settles with a time constant of 14 to 17 ms. It searches the five bits from the MSB, measures the result and its upper neighbour, and keeps the one nearer 8.00 uA. A reading that is missing, not finite or outside 4 to 14 uA fails the part, and so does a search that ends on code 0 or 31 without bracketing the target. The chosen code is re-measured and must lie within 8.00 uA +/-1.1% before it is programmed. A failed part raises `TrimError`, and nothing is programmed for it. The procedure takes the tester's `measure`, `apply`, `program` and `wait` as callbacks.
+`meanta/trim.py` holds the tester's procedure. It waits 260 ms after power-up and 160 ms after each trial code. The gate line settles with a time constant of 13.1 ms at ff_hot, 19.3 ms at tt and 27.4 ms at ss_cold, and at ss_cold the output current needs 226 ms after power-up and 132 ms after the search's first write to come within 0.5 LSB (`make gate-line`, extracted array, record of power-up and trim settling). It searches the five bits from the MSB, measures the result and its upper neighbour, and keeps the one nearer 8.00 uA. A reading that is missing, not finite or outside 4 to 14 uA fails the part, and so does a search that ends on code 0 or 31 without bracketing the target. The chosen code is re-measured and must lie within 8.00 uA +/-1.1% before it is programmed. A failed part raises `TrimError`, and nothing is programmed for it. The procedure takes the tester's `measure`, `apply`, `program` and `wait` as callbacks.
 
 The trim resolution depends on the reference. From the trim law, near 8.00 uA one trim step is 8.00 uA / (54 + k), which is 1.20% at IREF 0.80 uA (code 29), 1.52% at 1.00 uA (code 12) and 1.82% at 1.20 uA (code 1). The procedure keeps the nearer of two codes, so the trim itself leaves at most 0.6%, 0.8% and 0.9% of error at those references.
 
@@ -113,11 +127,12 @@ The trim resolution depends on the reference. From the trim law, near 8.00 uA on
 |---|---|
 | `cells/` | xschem schematics and symbols of the leaf cells |
 | `spice/meanta.spice` | the top level, hand-written SPICE |
+| `model/meanta.va` | the behavioural model, Verilog-A |
 | `spice/dac_array.spice` | the current array's schematic netlist, typed by `spice/dac_array.py` |
 | `layout/dac_array.tcl` | the Magic script that draws the current array |
-| `benches/` | ngspice testbenches and the command benches (`fullscale.py`, `noise.py`, `carry.py`, `gline_charge.py`) |
-| `meanta/` | the trim procedure, the measurement code of the command benches and the trim-yield record |
+| `benches/` | ngspice testbenches and the command benches (`fullscale.py`, `noise.py`, `carry.py`, `gline_charge.py`, `model.py`, and `gate_line.py` and `noise_split.py` outside CI) |
+| `meanta/` | the trim procedure, the linearity arithmetic, the measurement code of the command benches and the trim-yield record |
 | `crossings/` | the configuration of the corner crossings and the script that writes their record |
 | `tests/` | pytest tests, their cases in `tests/cases/` and planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
-| `doc/` | the design review, the records of the longer runs, the layout picture and the notes on design failures |
+| `doc/` | the [datasheet](doc/datasheet.md), the design review, the records of the longer runs, the plots and their scripts, and the notes on design failures |

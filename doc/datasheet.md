@@ -1,0 +1,202 @@
+# Meanta datasheet
+
+Meanta is an 8-bit current-sinking DAC hard macro on SKY130. It is placed at the transimpedance-amplifier input of a wearable PPG front end, where it sinks the ambient-light part of the photodiode current, so its current noise and full-scale error add directly to the optical signal. Full scale is 8.00 uA at code 255 (1 LSB = 31.4 nA), set by the 1.00 uA reference that you source into IREF and by a 5-bit production trim. Every device is nfet_01v8, pfet_01v8, res_xhigh_po or cap_mim_m3_1 from the kit.
+
+## Block diagram
+
+```
+  VDD (also the dump node)
+   |
+IREF -> mirror_trim --I_t--> reference (32 cells) --GREF--> gate_filter --GLINE--> dac_array --> OUT
+        ^          \                                        (R, C)                 ^    ^
+   TRIM[4:0]        \--1.5 I_t--> bias_cascode --VCAS--------------------------------+    |
+                                                                                          |
+CODE[7:0] --> switch_driver (x8) --D, DB-------------------------------------------------+
+```
+
+| Block | Content |
+|---|---|
+| mirror_trim | NMOS input diode of 66 units and copies of 54 units plus binary branches of 1 to 16 units, so I_t = IREF (54 + k) / 66 at trim code k. A cleared bit steers its branch to VDD. A cascoded PMOS mirror (W 64 um, L 16 um) folds I_t into the reference and 1.5 I_t into the bias diode. |
+| reference | 32 unit cells placed inside the array. Their common gate is GREF. |
+| gate_filter | 180 MOhm of res_xhigh_po and 70 pF of MIM between GREF and GLINE, which sets the output noise at 1 kHz. |
+| bias_cascode | High-swing bias diode M5, sized just below a quarter of the reference's W/L and fed 1.5 I_t. It sets the cascode gate VCAS. |
+| dac_array | 255 unit cells in binary groups, common-centroid with a ring of dummies. Each cell is a source M2 (three W 0.42 um, L 18.3 um segments), a cascode M4 and an NMOS pair that steers 31.4 nA to OUT or to VDD. |
+| switch_driver | One per bit. It drives D and DB with skewed last stages, so that one switch of a pair always conducts. |
+
+The macro contains no logic. CODE and TRIM drive the transistor-level switch drivers and trim steering gates directly, so no logic fault or reset test applies. It also contains no feedback amplifier and no self-biased block, because every bias derives from IREF. No stability or start-up row therefore applies. The power-up transient below starts from zero with VDD and IREF ramping together, and every node ends at its DC value.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| VDD | supply | 1.62 to 1.98 V. It also takes the dumped current of every cleared bit. |
+| VSS | ground | |
+| IREF | analog input | Reference current, 1.00 uA nominal, sourced into the pin by the host. The pin sits near 0.93 V. |
+| CODE[7:0] | input | DAC code, CODE[7] is the MSB. Static CMOS levels between VSS and VDD. |
+| TRIM[4:0] | input | Full-scale trim code, TRIM[4] is the MSB. Static CMOS levels. The macro holds no trim storage, so you must drive these pins from your own register or fuses. |
+| OUT | analog output | Sinks the DAC current. Compliance 0.55 to 1.4 V. |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| VDD | 1.62 | 1.80 | 1.98 | V |
+| Temperature | -20 | 27 | 85 | C |
+| IREF, absorbed by the trim | 0.80 | 1.00 | 1.20 | uA |
+| OUT voltage | 0.55 | 0.90 | 1.40 | V |
+
+Every figure below was taken with OUT loaded by the amplifier's input, modelled as 0.9 V through 10 kOhm with 20 pF across, or with OUT held at 0.9 V where a row says so. The corners are tt (tt, 1.80 V, 27 C), ss_cold (ss, 1.62 V, -20 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C). The trim code is searched at 27 C and 1.8 V for the corner's process and then held.
+
+## Electrical characteristics
+
+Every figure in this table comes from `signoff run signoff/meanta.toml` (CI configuration), which ended SIGNOFF PASS and left its values in `build/signoff/meanta/spec/values.csv`. The one row marked dac_array belongs to `signoff run signoff/dac_array.toml`, which also ended SIGNOFF PASS (zero DRC errors, an LVS match of 1,722 devices and 22 ports) and left its values in `build/signoff/dac_array/spec/values.csv`. Min and Max are the least and greatest figure over tt, ss_cold and ff_hot, and Typ is the figure at tt. In the rows over 30 fixed-seed mismatch samples at tt, Min and Max are the least and greatest sample and Typ is their mean. A dash marks a corner that the row does not run. The limits are those of the specification (Binding rows, Stretch rows, and the trim range of the input mirror). The rows at IREF 0.80 and 1.20 uA, the trim reach and the charge onto GLINE are the project's own rows.
+
+The Netlist column gives what each testbench simulated. Extracted array means the drawn array extracted from its layout with its wiring capacitance and the other blocks as xschem schematics. Schematic array means the array's schematic with its estimated wire loads in place of the extracted one, and schematic trim mirror means the trim mirror alone. Model means the Verilog-A model (`model/meanta.va`) fed with block runs of the trim mirror (schematic) and the array (extracted) at the same corner or sample (model testbench, `benches/model.py`), at IREF 0.80 uA so that trim changes the unit current by a quarter. Note that the sign-off tool writes `schematic` as the netlist of every row in values.csv and prints "met on the schematic". That label is a known fault of the tool (listed in `signoff/pending`), and the column below gives the real netlist.
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Limit | Netlist | Run |
+|---|---|---|---|---|---|---|---|---|
+| Full scale after trim | code 255, OUT at 0.9 V, IREF 1.00 uA | 7.962 | 7.969 | 7.974 | uA | 7.88 to 8.12 | extracted array | meanta |
+| Full scale after trim | as above, IREF 0.80 uA | 8.009 | 8.018 | 8.024 | uA | 7.88 to 8.12 | extracted array | meanta |
+| Full scale after trim | as above, IREF 1.20 uA | 7.961 | 7.968 | 7.973 | uA | 7.88 to 8.12 | extracted array | meanta |
+| Code error, transient | codes 0, 1, 2, 4 ... 64, 127, 128, 255 stepped, worst against code x I(255) / 255 | 0.017 | 0.021 | 0.021 | LSB | at most 1 | extracted array | meanta |
+| Endpoint INL, untrimmed | all codes, IREF 0.80 uA, trim code 12, 30 samples at tt | 0.074 | 0.143 | 0.257 | LSB | at most 1 | model | meanta |
+| Endpoint INL, trimmed | all codes, IREF 0.80 uA, searched trim code (28 in 5 samples, 29 in 25), 30 samples at tt | 0.068 | 0.131 | 0.238 | LSB | at most 1 | model | meanta |
+| DNL, every code (stretch) | trimmed, 30 samples at tt | 0.078 | 0.176 | 0.311 | LSB | at most 0.5 | model | meanta |
+| Major-carry DNL | codes 127 to 128, 30 samples at tt | 0.001 | 0.149 | 0.375 | LSB | at most 0.8 | schematic array | meanta |
+| Model against transistors | full scale at the searched trim code, IREF 0.80 uA | 0.0005 | 0.0005 | 0.0093 | % | at most 1 | model and extracted array | meanta |
+| Output noise at 1 kHz | code 255, OUT at 0.9 V | 1.70 | 1.85 | 2.07 | pA/rtHz | at most 4 | extracted array | meanta |
+| Output noise at 1 kHz | as above | 1.71 | 1.87 | 2.10 | pA/rtHz | at most 4 | schematic array | meanta |
+| Output noise at 10 Hz (stretch) | as above | 70.2 | 81.8 | 88.2 | pA/rtHz | at most 15 | extracted array | meanta |
+| Compliance | code 255, OUT 0.55 to 1.4 V, change in % of the value at 0.9 V | 0.0065 | 0.0097 | 0.0198 | % | at most 0.5 | extracted array | meanta |
+| Compliance, array alone | as above, the drawn array with its cascode bias | 0.0065 | 0.0097 | 0.0137 | % | at most 0.5 | extracted array | dac_array |
+| Settling | code 0 to 255 into the amplifier's load, to 0.5 LSB | 1.39 | 1.44 | 1.54 | us | at most 3 | extracted array | meanta |
+| Supply current, code 0 | dump path included, tt only | – | 13.0 | – | uA | at most 24 | extracted array | meanta |
+| Supply current, code 255 | tt only | – | 5.0 | – | uA | at most 24 | extracted array | meanta |
+| Trim span below the middle code | code 255 | 22.29 | 22.30 | 22.30 | % | at least 22 | extracted array | meanta |
+| Trim span above the middle code | code 255 | 22.27 | 22.29 | 22.30 | % | at least 22 | extracted array | meanta |
+| Largest trim step | code 255, in % of the middle | 1.438 | 1.438 | 1.439 | % | at most 1.5 | extracted array | meanta |
+| Largest trim step | trim mirror alone, 30 samples at tt | 1.440 | 1.452 | 1.486 | % | at most 1.5 | schematic trim mirror | meanta |
+| Trim span below the middle code | trim mirror alone, 30 samples at tt | 22.27 | 22.30 | 22.33 | % | at least 22 | schematic trim mirror | meanta |
+| Trim span above the middle code | trim mirror alone, 30 samples at tt | 22.25 | 22.29 | 22.35 | % | at least 22 | schematic trim mirror | meanta |
+| Trim reach up | I_t past 1.0039 uA at IREF 0.80 uA, trim code 31, 30 samples at tt | 1.92 | 2.61 | 3.26 | % | at least 1 | schematic trim mirror | meanta |
+| Trim reach down | I_t below 1.0039 uA at IREF 1.20 uA, trim code 0, 30 samples at tt | 1.60 | 2.22 | 2.85 | % | at least 1 | schematic trim mirror | meanta |
+| Charge onto GLINE | code 0 to 255 step | 1.96 | 2.04 | 2.14 | fC | at most 4 | extracted array | meanta |
+
+The full-scale search ended on trim code 12 at IREF 1.00 uA, 29 at 0.80 uA and 1 at 1.20 uA, at every corner. The model testbench found trim code 29 at every corner and gave 8.0175, 8.0094 and 8.0238 uA of full scale at tt, ss_cold and ff_hot, against 8.0175, 8.0086 and 8.0241 uA from the whole macro at the same code. Every binding row is met. Of the stretch rows of the specification (Stretch rows), the DNL over every code is met, and the noise at 10 Hz is not.
+
+## Power-up and trim writes
+
+The array's gates hang on GLINE, which the gate-line filter charges, so every change of the reference reaches OUT with the gate line's time constant. This holds for power-up and for every trim write. The settle time is counted until the output current stays within 0.5 LSB of its final DC value.
+
+| Corner | Time constant of GLINE | Settle after power-up | Settle after trim write 0 to 16 | Settle after trim write 31 to 0 |
+|---|---|---|---|---|
+| tt | 19.3 ms | 154.3 ms (transient) | 93.2 ms (estimate) | 106.7 ms (transient) |
+| ss_cold | 27.4 ms | 221.4 ms (transient) | 132.2 ms (estimate) | 151.5 ms (transient) |
+| ff_hot | 13.1 ms | 105.0 ms (estimate) | 63.3 ms (estimate) | 74.4 ms (estimate) |
+| ss, 27 C, 1.8 V (trim conditions) | 24.1 ms | 195.9 ms (estimate) | 116.2 ms (estimate) | 136.8 ms (estimate) |
+
+Every figure in this table comes from the whole macro at code 255 with the drawn array extracted with its wiring capacitance and the other blocks as schematics (extracted array). The runs used `build/gateline.toml`, which `make gate-line` and `make power-up` write. It includes `signoff/meanta.toml` and adds the gate_line and power_up testbenches.
+
+| Figure | Testbench | Run |
+|---|---|---|
+| Time constant and every estimate | gate_line | `signoff sim build/gateline.toml gate_line --corner CORNER --samples 0 --out build/signoff/gateline-CORNER -j 2` for tt, ss_cold and ff_hot, and at ss_cold with `--at temp=27 --at vdd=1.8 --out build/signoff/gateline-ss-27c` for the trim conditions |
+| Transient, ss_cold | power_up | `signoff sim build/gateline.toml power_up --corner ss_cold --samples 0 --out build/signoff/gateline-power-up -j 2` |
+| Transient, tt | power_up | the same at tt with `--out build/signoff/gateline-power-up-tt` |
+
+The time constant uses the filter resistance with the kit's temperature coefficient applied, because the kit's combined models drop it. The transient times are scaled by the same correction (1.1234 at ss_cold, 0.9951 at tt). An estimate is tau ln(A / 0.5), with A the tail's amplitude in LSB, and it lies within 3% above the transient where both exist. In the power-up transient VDD and IREF ramp from zero in 10 us, and at its end the current lies within 0.0003 LSB of its DC value at ss_cold and GLINE within 0.05 uV of GREF, so no node sticks.
+
+The first write of the trim search (code 0 to 16, about 58 LSB) is its largest. Every later write changes the code by 8 or less. The production trim procedure (`meanta/trim.py`) therefore waits as follows:
+
+| Wait | Value | Longest settle, ss_cold | Margin |
+|---|---|---|---|
+| after power-up | 260 ms | 221.4 ms (transient), 225.7 ms (estimate) | 34 ms (1.2 tau) against the estimate |
+| after every trim write | 160 ms | 132.2 ms (estimate, write 0 to 16) | 28 ms (1.0 tau) |
+
+The write wait also covers a full-range write (151.5 ms at ss_cold), which the search never makes. If your own procedure writes the trim code in another order, you must wait at least as long after each write.
+
+## Production trim
+
+The trim mirror sets I_t = IREF (54 + k) / 66, so one trim step moves full scale by IREF x 0.1207 uA. The step therefore depends on the reference that you supply.
+
+| IREF | Trim code near 8.00 uA | Step at 8.00 uA | Step in % of full scale | Largest residual after trim |
+|---|---|---|---|---|
+| 0.80 uA | 29 | 96.6 nA | 1.21% | 48 nA (0.60%) |
+| 1.00 uA | 12 | 120.7 nA | 1.51% | 60 nA (0.75%) |
+| 1.20 uA | 1 | 144.9 nA | 1.81% | 72 nA (0.91%) |
+
+The residual is half a step, because the procedure keeps the nearer of the two codes that bracket 8.00 uA. These figures follow from the trim law and carry no corner. Note that the trim step row measures the step against the full scale at the middle trim code, where it is 1.44% (Electrical characteristics), while this table measures it against 8.00 uA.
+
+The trim mirror alone was simulated on its schematic over 300 fixed-seed mismatch samples at tt, with `signoff sim signoff/meanta.toml trim_block --corner tt --samples 300 --out build/signoff/trim-yield -j 2`. Every sample meets every trim row, which bounds the trim mirror's yield loss below 1% at 95% confidence. The reach rows give how far I_t can be moved past the value for 8.00 uA full scale (1.0039 uA) at the ends of the reference range.
+
+| Row | Limit | Samples that meet it | Worst of 300 |
+|---|---|---|---|
+| Largest step between adjacent trim codes | at most 1.5% | 300 of 300 | 1.486% |
+| Span below the middle code | at least 22% | 300 of 300 | 22.26% |
+| Span above the middle code | at least 22% | 300 of 300 | 22.24% |
+| Reach up, IREF 0.80 uA at trim code 31 | at least 1% | 300 of 300 | 1.721% |
+| Reach down, IREF 1.20 uA at trim code 0 | at least 1% | 300 of 300 | 1.463% |
+
+## Noise at 10 Hz
+
+The 10 Hz row is a stretch row of the specification (Stretch rows), at most 15 pA/rtHz, and the macro does not meet it. The sign-off run gives 70.2 to 88.2 pA/rtHz over the corners (Electrical characteristics). The gate-line filter's pole lies at 8.2 Hz at tt and 12 Hz at ff_hot, so it does not attenuate at 10 Hz, and the filter resistor's own 4kT/R dominates there.
+
+| Block at tt, extracted array | 10 Hz (pA/rtHz) | Share of the power |
+|---|---|---|
+| Gate filter, resistor body | 79.4 | 94.4% |
+| Trim mirror (13.5 of it from the PMOS fold) | 14 | 2.9% |
+| Current array (active sources 6.89, reference cells 11.5) | 13.4 | 2.7% |
+| Bias cascode | 0.396 | < 0.1% |
+| Switch drivers and the rest | < 0.01 | < 0.1% |
+| Total | 81.8 | 100% |
+
+| Corner | Array | 10 Hz total (pA/rtHz) | Filter resistor alone (pA/rtHz) |
+|---|---|---|---|
+| tt | extracted | 81.8 | 79.4 |
+| tt | schematic | 83.6 | 81.3 |
+| ff_hot | extracted | 88.2 | 85.4 |
+| ff_hot | schematic | 89.7 | 86.9 |
+
+These figures come from the noise_split testbench, `signoff sim build/noisesplit.toml noise_split --corner tt,ff_hot --samples 0 --out build/signoff/noisesplit-record -j 2` (`make noise-split` writes that configuration and runs it), at trim code 12 with OUT held at 0.9 V. It sums every device's .noise generators into its block and adds the filter resistor's 4kT/R through its transfer to OUT, because the kit's res_xhigh_po body is silent in .noise.
+
+To meet 15 pA/rtHz, the filter's pole must move down. With R unchanged the gate line's capacitance must grow 7.9 times at tt (from about 108 pF to 850 pF, about 0.37 mm² more cap_mim_m3_1 at 2 fF/um²) and 10.1 times at ff_hot (to about 997 pF), so a filter that meets the row at every corner needs at least 0.45 mm² more MIM, about twice the macro's estimated area. Raising R instead would take 60 times the resistance, because the resistor's term above the pole falls only as 1/sqrt(R). Either way the gate line's time constant grows by the same factor, and so must the production trim's waits. Larger devices alone cannot meet the row, because the resistor gives 94% of the power.
+
+## Area
+
+The drawn current array measures 406.4 um by 141.85 um, 57,648 um². This is the bounding box, implants included, of the GDS that Magic writes (dac_array.area_um2 = 57,647.84 in `signoff run signoff/dac_array.toml`), and KLayout reads the same box from `build/layout/dac_array.gds`. The array's extracted netlist holds 13.3 pF of wiring capacitance (dac_array.wiring_fF in the same run), 1.5 pF of it on OUT and 4.6 pF on GLINE, as read from the netlist of the macro's sign-off run. The trim mirror, the gate filter, the bias cascode and the switch drivers are not drawn yet, so the area of the whole macro is an estimate. It takes the footprints that the kit's Magic device generators give for the devices in the schematics under `cells/`.
+
+| Part | Content | Footprint |
+|---|---|---|
+| Current array | drawn | 0.058 mm² |
+| Trim mirror, long devices | 167 trim units of 21 W 0.42 um, L 18.3 um segments, 3,507 segments of 18.88 by 1.30 um each | 0.086 mm² |
+| Trim mirror, PMOS fold | seven W 64 um, L 16 um devices of 16.9 by 65.0 um | 0.008 mm² |
+| Gate filter resistor | 12 res_xhigh_po of W 0.35 um, L 2035 um, as 20 um bars at 0.83 um pitch | 0.023 mm² |
+| Switches, inverters, switch drivers, bias diode | about 250 short devices and three W 3.04 um, L 18.3 um segments | under 0.002 mm² |
+| MIM of the gate filter and the bias | 40 cap_mim_m3_1 of 30 by 30 um, 0.041 mm², placed above the trim mirror | none added |
+| Whole macro | | about 0.18 mm² |
+
+The estimate holds no wiring for the trim mirror. At the drawn array's density, 40 um² for each long device with its wiring and dummies, the trim mirror would take 0.140 mm² and the macro about 0.23 mm².
+
+## Plots
+
+Each plot is drawn by a script under `doc/`, which names the run that it read in the PNG's Comment text chunk. `make plots` writes `build/plots.toml`, which includes `signoff/meanta.toml` and adds two plot-only decks (compliance_curve, step_wave), and makes every plot but the linearity and the layout. The tt figures of these runs equal those of the sign-off run (1.85 pA/rtHz at 1 kHz, 0.0097% compliance, 1.44 us settling).
+
+| Plot | Shows | Script | Run | Netlist |
+|---|---|---|---|---|
+| `full_scale.png` | Full scale at code 255 against trim code, IREF 0.80, 1.00 and 1.20 uA, tt | `plot_full_scale.py` | `signoff sim build/plots.toml trim --corner tt --at iref=0.8u,1u,1.2u --out build/signoff/plots-full_scale -j 2` | extracted array |
+| `linearity.png` | Trimmed INL and DNL of every code over the 30 mismatch samples at tt | `plot_linearity.py` | `signoff run signoff/meanta.toml` (the sign-off run above) | model |
+| `noise.png` | Output noise spectrum at code 255, tt | `plot_noise.py` | `signoff sim build/plots.toml noise --corner tt --out build/signoff/plots-noise -j 2` | extracted and schematic array |
+| `compliance.png` | Code-255 current against OUT from 0 to 1.8 V, tt | `plot_compliance.py` | `signoff sim build/plots.toml compliance_curve --corner tt --out build/signoff/plots-compliance -j 2` | extracted array |
+| `step.png` | Code 0 to 255 step into the amplifier's load and its error against the 0.5 LSB band, tt | `plot_step.py` | `signoff sim build/plots.toml step_wave --corner tt --out build/signoff/plots-step -j 2` | extracted array |
+| `layout.png` | The drawn current array | `plot_layout.py` | `make layout-plot`, from `build/layout/dac_array.gds` | layout |
+
+![Full scale against trim code](full_scale.png)
+
+![INL and DNL over the mismatch samples](linearity.png)
+
+![Output noise at code 255](noise.png)
+
+![Output current against OUT voltage](compliance.png)
+
+![Code 0 to 255 step](step.png)
+
+![Drawn current array](layout.png)
