@@ -129,7 +129,7 @@ NOISE_SPLIT_OUT := build/signoff/noisesplit-record
 NOISE_SPLIT_RUN := signoff sim $(NOISE_SPLIT_CONFIG) noise_split --corner tt,ff_hot --samples 0 --out $(NOISE_SPLIT_OUT) -j 2
 
 # Gate line and power-up, outside CI: the gate_line testbench at each corner and the power-up
-# transient at ss_cold, recorded by hand in doc/power-up.md
+# transient at ss_cold, recorded in doc/power-up.md, which is not generated and follows their logs
 GATE_LINE_CONFIG := build/gateline.toml
 GATE_LINE_CORNERS := tt ss_cold ff_hot
 POWER_UP_LOG := build/signoff/power-up.log

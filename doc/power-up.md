@@ -69,6 +69,6 @@ The waits before were too short at ss_cold, and the settle wait was also too sho
 
 ## Rerunning
 
-`make gate-line` writes `build/gateline.toml` and reruns the gate_line testbench at tt, ss_cold and ff_hot. `make power-up` reruns the transient at ss_cold and keeps its command, output and wall time in `build/signoff/power-up.log`. This record is written by hand, so you must update its figures from their output.
+`make gate-line` writes `build/gateline.toml` and reruns the gate_line testbench at tt, ss_cold and ff_hot. `make power-up` reruns the transient at ss_cold and keeps its command, output and wall time in `build/signoff/power-up.log`. No script writes this record, so its figures must be updated from their output.
 
 The gate_line runs at the three corners and at the trim conditions were repeated with the commands under Time constant, and every gate_line figure in this record held to the digits given. The power-up transient was not repeated, because no gate_line figure moved.
