@@ -136,7 +136,7 @@ The plan was reviewed twice before design work by reviewers who had only the spe
      - A model bench that searches trim on the whole macro costs about 20 minutes on 8 cores for 30 samples, and a fault on a sampled row runs them again, which leaves nothing of CI's 30 minutes for the rest.
      - serious
      - Each run simulates blocks only, the trim mirror alone at 32 codes and the array alone fed a bench current, searches trim on the model and simulates the whole macro once, at the code found, for fs_error_pct. The array runs on KLU with fixed gmin steps and saves only its output current (note on the model bench's run time).
-     - The model bench took 74 s of one core a run, 33 runs in the sign-off run, and the planted model fault 17 minutes on its two cores for 30 samples. The CI time is given with the README's results.
+     - The model bench took about 70 s of one core a run, 33 runs in the sign-off run, and the planted model fault 17 minutes on its two cores for 30 samples. ``.ci/run`` took 1,806 s on 8 cores on a clean clone.
    * - DR-18
      - The gate line's time constant was quoted as 14 to 17 ms. With the array's gates and wiring on the line it is longer, and the models drop the filter resistor's temperature coefficient, which raises it further at -20 C. The procedure's 200 ms and 100 ms waits were set from the shorter figure.
      - minor

@@ -75,6 +75,8 @@ Every figure below comes from `signoff run signoff/meanta.toml` in `.ci/run` on 
 
 The array's own configuration, `signoff/dac_array.toml`, ends SIGNOFF PASS: zero DRC errors in the kit's KLayout deck and in Magic, an LVS match with the dummies dropped, and the compliance row at every corner. The macro's configuration ends SIGNOFF PASS. Its three planted faults are caught: CODE2 and CODE3 swapped give 4.0 LSB on main_function_typical, GLINE's trunk drawn beside D7's without its shield puts 22 to 28 fC onto GLINE, and two bit-6 cells drawn on bit 5's switch lines, with the generator following so that DRC and LVS still pass, give 1.94 to 2.25 LSB of INL over the 30 samples.
 
+`.ci/run` on a clean clone took 1,806 s on 8 cores, of which the macro's sign-off took 12 minutes for its rows and 17 minutes for its three planted faults. The longest item is the model's fault, because signoff runs a fault on two cores and the inl row takes 30 samples at about 70 s each. The model bench's 33 runs take about 70 s of one core each, and the codes bench's three transients 285 s each (times from the files of each run in the CI run's folder).
+
 The model's untrimmed and trimmed INL differ by 0.006 to 0.019 LSB in every sample, because the array's currents are taken at each trim code's own reference current. Its full scale agrees with the whole macro's to 0.0005% at tt, 0.0093% at ss_cold and 0.0038% at ff_hot, in the nominal runs. In a mismatch sample the macro draws its array's mismatch apart from the array-alone run, so the bench's fs_error_pct there compares two different arrays and no row reads it.
 
 The noise bench adds the filter resistor's 4kT/R by an AC injection across it, because the kit's res_xhigh_po body is silent in .noise, and it applies the kit's temperature coefficient, which ngspice drops. At ff_hot that term is 1.35 pA/rtHz of the 2.07. The extracted figure is lower than the schematic one because the drawn array adds about 4 pF of wiring to the gate line, where the schematic estimate has 0.4 pF.
