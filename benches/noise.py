@@ -35,22 +35,9 @@ def main():
 def output_noise(folder, header, netlist, resistance, temp_c, tag, correction, wires=None):
     """.noise and the transfer from a current across the filter resistor, code 255, OUT held at 0.9 V, with the resistor's term added."""
     print(f"noise: .noise and resistor transfer at code 255 on {netlist}", flush=True)
-    root = pathlib.Path(__file__).resolve().parents[1]
     deck = folder / f"noise{tag}.sp"
-    extra = f".include {wires}\n" if wires else ""
     deck.write_text(f"""* output noise at code 255
-.include {netlist}
-.include {root}/benches/macro.spice
-* Return to the default solver, because ngspice runs no .noise on the KLU that the macro selects
-.option sparse
-.include {root}/benches/code255.spice
-{extra}{correction}vhold out 0 0.9
-hsense sense 0 vhold 1
-iinject xdut.gref xdut.gline dc 0 ac 1
-vinput input 0 dc 0 ac 1
-rinput input 0 1k
-.include {header}
-.control
+{noise.noise_circuit(netlist, header, correction, wires)}.control
 set num_threads=1
 noise v(sense) vinput dec 10 1 100k
 setplot noise1

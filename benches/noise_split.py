@@ -145,21 +145,9 @@ def group_of(path, selected, roles):
 def split(folder, header, cells_file, resistance, temp_c, tag, roles, kind, correction, wires=None):
     """.noise with per-device contributions at 10 Hz and 1 kHz, the bench's own sweep and the resistor's transfer."""
     print(f"noise_split: per-device .noise at code 255 on {cells_file} ({kind})", flush=True)
-    extra = f".include {wires}\n" if wires else ""
     deck = folder / f"split{tag}.sp"
     deck.write_text(f"""* output noise at code 255 split by device
-.include {cells_file}
-.include {ROOT}/benches/macro.spice
-* Return to the default solver, because ngspice runs no .noise on the KLU that the macro selects
-.option sparse
-.include {ROOT}/benches/code255.spice
-{extra}{correction}vhold out 0 0.9
-hsense sense 0 vhold 1
-iinject xdut.gref xdut.gline dc 0 ac 1
-vinput input 0 dc 0 ac 1
-rinput input 0 1k
-.include {header}
-.control
+{noise.noise_circuit(cells_file, header, correction, wires)}.control
 set num_threads=1
 op
 let trim_code = v(trimcode)

@@ -59,6 +59,24 @@ def filter_correction(model_resistance, resistance):
     return f"gtempco xdut.gref xdut.gline xdut.gref xdut.gline {conductance:.9e}\n"
 
 
+def noise_circuit(cells_file, header, correction, wires=None):
+    """The macro at code 255 with OUT held at 0.9 V, an AC current across the filter and the .noise input, ahead of a deck's control lines."""
+    root = pathlib.Path(__file__).resolve().parents[1]
+    extra = f".include {wires}\n" if wires else ""
+    return f""".include {cells_file}
+.include {root}/benches/macro.spice
+* Return to the default solver, because ngspice runs no .noise on the KLU that the macro selects
+.option sparse
+.include {root}/benches/code255.spice
+{extra}{correction}vhold out 0 0.9
+hsense sense 0 vhold 1
+iinject xdut.gref xdut.gline dc 0 ac 1
+vinput input 0 dc 0 ac 1
+rinput input 0 1k
+.include {header}
+"""
+
+
 def resistor_current_psd(resistance, temp_c):
     """Thermal noise current of a resistor, A^2/Hz."""
     if not resistance > 0:
