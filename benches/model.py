@@ -69,7 +69,7 @@ def code_pins(code, vdd):
     return lines
 
 
-def array_deck(header, netlist, vdd, trim, codes, swept, knee_table):
+def array_deck(header, netlist, vdd, trim, codes, swept):
     """The array alone fed the trim mirror's two currents at each trim code asked for.
 
     Every deck of a run holds the same netlist, so that a mismatch sample draws the same array
@@ -89,7 +89,7 @@ def array_deck(header, netlist, vdd, trim, codes, swept, knee_table):
             lines += ["op", "let current = -i(vhold)", f'echo "full_{code} = $&current"']
             lines += [f"alter vhold dc={V_HIGH}", "op", "let current = -i(vhold)", f'echo "high_{code} = $&current"']
             lines += [f"alter vhold dc={V_HOLD}", f"dc vhold 0 {KNEE_TOP} {KNEE_STEP}", "let current = -i(vhold)",
-                      f"wrdata {knee_table(code)} current", f"alter vhold dc={V_HOLD}"]
+                      f"wrdata knee_{code}.txt current", f"alter vhold dc={V_HOLD}"]
     control = "\n".join(lines)
     return f"""* current array alone at the reference current of each trim code
 .include {netlist}
@@ -289,7 +289,7 @@ def main():
 
     def run_array(codes, swept, name):
         deck = folder / f"{name}.sp"
-        deck.write_text(array_deck(header, netlist, vdd, trim, codes, swept, lambda code: f"knee_{code}.txt"))
+        deck.write_text(array_deck(header, netlist, vdd, trim, codes, swept))
         figures = ngspice.figures(ngspice.run(deck, folder))
         for code in codes:
             arrays[code] = Array(figures, code)
@@ -337,7 +337,9 @@ def main():
     untrimmed, trimmed = read_codes(table)
     np.savetxt(folder / "codes.txt", np.column_stack([np.arange(linearity.CODES), untrimmed, trimmed]), fmt=["%d", "%.9e", "%.9e"])
 
-    # Simulate the whole macro at the code found
+    # Simulate the whole macro at the code found. In a mismatch sample the macro draws its array
+    # apart from the array-alone deck, so fs_error_pct compares two arrays there, and its row
+    # reads the nominal runs only.
     print(f"model: whole macro at trim code {result.code}", flush=True)
     deck = folder / "macro.sp"
     deck.write_text(macro_deck(header, netlist, result.code))
