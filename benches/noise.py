@@ -10,54 +10,60 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
 from meanta import cells, ngspice, noise  # noqa: E402
 
+FREQUENCIES = {"1khz": 1e3, "10hz": 10.0}
+
 
 def main():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
     temp_c = float(os.environ["SIGNOFF_TEMP"])
+    res_corner = os.environ.get("SIGNOFF_RES", "typ")
 
-    # Measure the filter resistor at the corner
-    print("noise: filter resistance at the corner", flush=True)
-    model_resistance, resistance = noise.filter_resistance(folder, header, netlist, temp_c, os.environ.get("SIGNOFF_RES", "typ"))
-    correction = noise.filter_correction(model_resistance, resistance)
+    # Noise on the configured netlists, extracted where drawn, with the leaves that the configuration leaves out on their schematics
+    configured, array_schematic = cells.configured_cells(os.environ["SIGNOFF_NETLIST"], folder)
+    figures = output_noise(folder, header, configured, temp_c, res_corner, "", cells.ARRAY_WIRES if array_schematic else None)
 
-    # Noise on the configured netlists, extracted where drawn, and on the schematic array with its estimated wiring
-    figures = output_noise(folder, header, netlist, resistance, temp_c, "", correction)
-    schematic = cells.schematic_cells(netlist, folder)
-    figures.update(output_noise(folder, header, schematic, resistance, temp_c, "_schematic", correction, cells.ARRAY_WIRES))
-    figures["filter_mohm"] = resistance / 1e6
-    figures["filter_model_mohm"] = model_resistance / 1e6
+    # Noise with every leaf on its schematic, the array with its estimated wiring
+    schematic = cells.schematic_cells(os.environ["SIGNOFF_NETLIST"], folder)
+    figures.update(output_noise(folder, header, schematic, temp_c, res_corner, "_schematic", cells.ARRAY_WIRES))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
 
-def output_noise(folder, header, netlist, resistance, temp_c, tag, correction, wires=None):
-    """.noise and the transfer from a current across the filter resistor, code 255, OUT held at 0.9 V, with the resistor's term added."""
-    print(f"noise: .noise and resistor transfer at code 255 on {netlist}", flush=True)
+def output_noise(folder, header, cells_file, temp_c, res_corner, tag, wires=None):
+    """.noise at code 255 with OUT held at 0.9 V, each filter resistor's 4kT/R added through its own transfer."""
+    print(f"noise: filter resistors at the corner on {cells_file}", flush=True)
+    ports, resistors = noise.filter_resistances(folder, header, cells_file, temp_c, res_corner, tag)
+
+    print(f"noise: .noise with a probe across each of {len(resistors)} filter resistors", flush=True)
+    probes = " ".join(f"onoise_rprobe{index}" for index in range(len(resistors)))
     deck = folder / f"noise{tag}.sp"
     deck.write_text(f"""* output noise at code 255
-{noise.noise_circuit(netlist, header, correction, wires)}.control
+{noise.noise_circuit(cells_file, header, ports, resistors, wires)}.control
 set num_threads=1
-noise v(sense) vinput dec 10 1 100k
+noise v(sense) vinput dec 10 1 100k 1
 setplot noise1
-wrdata {folder}/onoise{tag}.txt onoise_spectrum
-ac dec 10 1 100k
-wrdata {folder}/transfer{tag}.txt mag(v(sense))
+wrdata {folder}/onoise{tag}.txt onoise_spectrum {probes}
 .endc
 .end
 """)
     ngspice.run(deck, folder)
-    frequencies, onoise = noise.read_sweep(folder / f"onoise{tag}.txt")
-    transfer_frequencies, transfer = noise.read_sweep(folder / f"transfer{tag}.txt")
+    frequencies, total, probe_noise = noise.probed_noise(folder / f"onoise{tag}.txt", len(resistors))
 
     figures = {}
-    for frequency, name in ((1e3, "1khz"), (10.0, "10hz")):
-        simulated = noise.at_frequency(frequencies, onoise, frequency)
-        gain = noise.at_frequency(transfer_frequencies, transfer, frequency)
-        figures[f"in_{name}{tag}_pa"] = noise.with_resistor(simulated, gain, resistance, temp_c) * 1e12
-        figures[f"devices_{name}{tag}_pa"] = simulated * 1e12
-        figures[f"filter_{name}{tag}_pa"] = math.sqrt(noise.resistor_current_psd(resistance, temp_c)) * gain * 1e12
+    for name, frequency in FREQUENCIES.items():
+        probes_power = sum(noise.at_frequency(frequencies, probe, frequency) ** 2 for probe in probe_noise)
+        devices_power = noise.at_frequency(frequencies, total, frequency) ** 2 - probes_power
+        terms = [noise.resistor_term(noise.at_frequency(frequencies, probe, frequency), entry["ohms"])
+                 for probe, entry in zip(probe_noise, resistors)]
+        figures[f"in_{name}{tag}_pa"] = math.sqrt(devices_power + sum(terms)) * 1e12
+        figures[f"devices_{name}{tag}_pa"] = math.sqrt(devices_power) * 1e12
+        figures[f"filter_{name}{tag}_pa"] = math.sqrt(sum(terms)) * 1e12
+        figures[f"filter_first_{name}{tag}_pa"] = math.sqrt(terms[0]) * 1e12
+        figures[f"filter_last_{name}{tag}_pa"] = math.sqrt(terms[-1]) * 1e12
+    figures[f"filter{tag}_mohm"] = sum(entry["ohms"] for entry in resistors) / 1e6
+    figures[f"filter_model{tag}_mohm"] = sum(entry["model_ohms"] for entry in resistors) / 1e6
+    figures[f"filter_resistors{tag}"] = len(resistors)
     return figures
 
 

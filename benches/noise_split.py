@@ -62,18 +62,14 @@ def main():
     configured = os.environ["SIGNOFF_NETLIST"]
     temp_c = float(os.environ["SIGNOFF_TEMP"])
 
-    # Measure the filter resistor at the corner, and bring the filter to the corrected R as the noise testbench does
-    print("noise_split: filter resistance at the corner", flush=True)
-    simulated, resistance = noise.filter_resistance(folder, header, configured, temp_c, os.environ.get("SIGNOFF_RES", "typ"))
-    correction = noise.filter_correction(simulated, resistance)
-
-    # Split on the configured netlists, then on the schematic array with its estimated wiring
+    # Split on the configured netlists, then on the schematic leaves with the array's estimated wiring
+    res_corner = os.environ.get("SIGNOFF_RES", "typ")
     kind, roles = array_roles(configured)
-    runs = {"": split(folder, header, configured, resistance, temp_c, "", roles, kind, correction)}
+    cells_file, array_schematic = cells.configured_cells(configured, folder)
+    runs = {"": split(folder, header, cells_file, temp_c, res_corner, "", roles, kind, cells.ARRAY_WIRES if array_schematic else None)}
     schematic = cells.schematic_cells(configured, folder)
-    runs["_schematic"] = split(folder, header, schematic, resistance, temp_c, "_schematic", {}, "schematic", correction, cells.ARRAY_WIRES)
-    for run in runs.values():
-        run["simulated_mohm"] = simulated / 1e6
+    runs["_schematic"] = split(folder, header, schematic, temp_c, res_corner, "_schematic", {}, "schematic", cells.ARRAY_WIRES)
+    resistance = runs[""]["resistance_mohm"] * 1e6
 
     (folder / "split.json").write_text(json.dumps(runs, indent=1) + "\n")
     print(f"filter_mohm = {resistance / 1e6:.6g}")
@@ -142,25 +138,26 @@ def group_of(path, selected, roles):
     return "other"
 
 
-def split(folder, header, cells_file, resistance, temp_c, tag, roles, kind, correction, wires=None):
-    """.noise with per-device contributions at 10 Hz and 1 kHz, the bench's own sweep and the resistor's transfer."""
+def split(folder, header, cells_file, temp_c, res_corner, tag, roles, kind, wires=None):
+    """.noise with per-device contributions at 10 Hz and 1 kHz, each filter resistor's term from its probe, and
+    the transfer of a current across the whole filter, from which the gate line's pole is fitted."""
+    ports, resistors = noise.filter_resistances(folder, header, cells_file, temp_c, res_corner, tag)
+    resistance = sum(entry["ohms"] for entry in resistors)
     print(f"noise_split: per-device .noise at code 255 on {cells_file} ({kind})", flush=True)
     deck = folder / f"split{tag}.sp"
     deck.write_text(f"""* output noise at code 255 split by device
-{noise.noise_circuit(cells_file, header, correction, wires)}.control
+{noise.noise_circuit(cells_file, header, ports, resistors, wires)}iinject xdut.gref xdut.gline dc 0 ac 1
+.control
 set num_threads=1
 op
 let trim_code = v(trimcode)
 let gline_v = v(xdut.gline)
 let gref_v = v(xdut.gref)
 print trim_code gline_v gref_v
-noise v(sense) vinput dec 10 1 100k
-setplot noise1
-wrdata {folder}/onoise{tag}.txt onoise_spectrum
 ac dec 10 1 100k
 wrdata {folder}/transfer{tag}.txt mag(v(sense))
 noise v(sense) vinput lin 2 10 1k 1
-setplot noise3
+setplot noise1
 set filetype=ascii
 write {folder}/split{tag}.raw
 .endc
@@ -181,9 +178,15 @@ write {folder}/split{tag}.raw
     names, table = noise.read_raw(folder / f"split{tag}.raw")
     if names[0] != "frequency" or not np.allclose(table[:, 0], [10.0, 1e3]):
         raise RuntimeError(f"split{tag}.raw holds no sweep of 10 Hz and 1 kHz")
-    simulated = table[:, names.index("onoise_spectrum")]
     totals = noise.device_noise(names, table)
     flicker = noise.device_noise(names, table, "1overf")
+
+    # Take the probes out, and add each resistor's term through its own transfer
+    probes = [totals.pop(f"rprobe{index}") for index in range(len(resistors))]
+    for index in range(len(resistors)):
+        flicker.pop(f"rprobe{index}")
+    body_power = sum(noise.resistor_term(probe, entry["ohms"]) for probe, entry in zip(probes, resistors))
+    simulated = np.sqrt(table[:, names.index("onoise_spectrum")] ** 2 - sum(probe ** 2 for probe in probes))
 
     # Sum each group's power
     power = {group: np.zeros(2) for group in GROUPS}
@@ -199,14 +202,13 @@ write {folder}/split{tag}.raw
     if np.any(mismatch > 0.01):
         raise RuntimeError(f"the devices add up to {np.sqrt(device_power)} A/rtHz where .noise gives {simulated}")
 
-    frequencies, onoise = noise.read_sweep(folder / f"onoise{tag}.txt")
     transfer_frequencies, transfer = noise.read_sweep(folder / f"transfer{tag}.txt")
     figures = {}
     for column, (name, frequency) in enumerate(FREQUENCIES.items()):
-        swept = noise.at_frequency(frequencies, onoise, frequency)
+        swept = simulated[column]
         gain = noise.at_frequency(transfer_frequencies, transfer, frequency)
-        body = noise.resistor_current_psd(resistance, temp_c) * gain ** 2
-        total = noise.with_resistor(swept, gain, resistance, temp_c)
+        body = body_power[column]
+        total = math.sqrt(swept ** 2 + body)
         groups = {group: {"pa": math.sqrt(power[group][column]) * 1e12,
                           "flicker_pa": math.sqrt(flicker_power[group][column]) * 1e12} for group in GROUPS}
         groups["filter_body"] = {"pa": math.sqrt(body) * 1e12, "flicker_pa": 0.0}
@@ -227,6 +229,7 @@ write {folder}/split{tag}.raw
         }
         print(f"noise_split: {frequency:g} Hz{tag}: groups {split_pa:.4g}, total {total * 1e12:.4g} pA/rtHz", flush=True)
     return {"netlist": str(cells_file), "kind": kind, "trim_code": trim_code, "resistance_mohm": resistance / 1e6,
+            "simulated_mohm": sum(entry["model_ohms"] for entry in resistors) / 1e6,
             "temp_c": temp_c, "devices": len(totals), "transfer_1hz": noise.at_frequency(transfer_frequencies, transfer, 1.0),
             "frequencies": figures}
 

@@ -6,8 +6,8 @@ S {}
 E {}
 T {Cascode bias} 120 -560 0 0 0.5 0.5 {}
 T {Bias diode M5
-Three W 3.04 L 18.3 segments
-W/L is 1/4.42 of the 32-cell
+Three W 3.30 L 18.3 segments
+W/L is 1/4.07 of the 32-cell
 reference, just below a quarter.
 It is fed 1.5 times the reference
 current to keep V_DS2 - V_DSAT2
@@ -38,35 +38,35 @@ N 320 -200 380 -200 {lab=VSS}
 N 320 -100 380 -100 {lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -300 0 0 {name=M5A
 L=18.3
-W=3.04
+W=3.30
 nf=1
 mult=1
-ad=0.8816
-pd=6.66
-as=0.8816
-ps=6.66
+ad=0.957
+pd=7.18
+as=0.957
+ps=7.18
 model=nfet_01v8
 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -200 0 0 {name=M5B
 L=18.3
-W=3.04
+W=3.30
 nf=1
 mult=1
-ad=0.8816
-pd=6.66
-as=0.8816
-ps=6.66
+ad=0.957
+pd=7.18
+as=0.957
+ps=7.18
 model=nfet_01v8
 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -100 0 0 {name=M5C
 L=18.3
-W=3.04
+W=3.30
 nf=1
 mult=1
-ad=0.8816
-pd=6.66
-as=0.8816
-ps=6.66
+ad=0.957
+pd=7.18
+as=0.957
+ps=7.18
 model=nfet_01v8
 spiceprefix=X}
 C {devices/lab_wire.sym} 320 -250 0 0 {name=l1 sig_type=std_logic lab=n1}

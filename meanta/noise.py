@@ -6,7 +6,7 @@ import warnings
 
 import numpy as np
 
-from meanta import ngspice
+from meanta import netlist, ngspice
 
 BOLTZMANN = 1.380649e-23
 KELVIN = 273.15
@@ -25,42 +25,119 @@ def tempco_factor(temp_c, sheet_ohms):
     return 1 + tc1 * delta + TC2 * delta ** 2
 
 
-def filter_resistance(folder, header, netlist, temp_c, res_corner):
-    """The gate filter's DC resistance at 10 mV in the kit's models, and with the temperature coefficient applied."""
-    deck = pathlib.Path(folder) / "resistor.sp"
-    deck.write_text(f"""* filter resistor at the corner
+# A plain resistor across each filter resistor makes .noise give that resistor's own transfer to the
+# output. At 1 TOhm it loads the 15 MOhm segments by under 2e-5.
+PROBE_OHMS = 1e12
+
+
+def filter_resistors(text):
+    """The gate filter's port names and the (name, node, node) of each res_xhigh_po in it, from a cells file's text."""
+    ports, body = netlist.subckt(text, "gate_filter")
+    resistors = []
+    for line in body:
+        words = line.split()
+        positional = [word for word in words[1:] if "=" not in word]
+        if words[0][0].lower() == "x" and positional and "res_xhigh_po" in positional[-1].lower():
+            if len(positional) < 3:
+                raise RuntimeError(f"filter resistor line '{line}' has no two nodes")
+            resistors.append((words[0].lower(), positional[0].lower(), positional[1].lower()))
+    if not resistors:
+        raise RuntimeError("the gate filter holds no res_xhigh_po")
+    return [port.lower() for port in ports], chain_order(resistors)
+
+
+def chain_order(resistors):
+    """The resistors in their order along the chain from GREF to GLINE. A chain that branches or breaks fails."""
+    left, ordered, net = list(resistors), [], "gref"
+    while left:
+        touching = [entry for entry in left if net in entry[1:]]
+        if len(touching) != 1:
+            raise RuntimeError(f"the filter resistors do not form one chain at net {net}")
+        name, first, second = touching[0]
+        left.remove(touching[0])
+        ordered.append((name, first, second) if first == net else (name, second, first))
+        net = ordered[-1][2]
+    if net != "gline":
+        raise RuntimeError(f"the filter resistor chain ends on {net}, not GLINE")
+    return ordered
+
+
+def net_path(node, ports, instance, outside):
+    """A filter net as the deck names it: a port by the net that it meets outside, an inner net by its path."""
+    if node in ports:
+        if node not in outside:
+            raise RuntimeError(f"a filter resistor ends on port {node}")
+        return outside[node]
+    return f"{instance}.{node}"
+
+
+def filter_resistances(folder, header, cells_file, temp_c, res_corner, tag=""):
+    """Each filter resistor's DC resistance at 10 mV across the filter, in the kit's models and with the
+    temperature coefficient applied, as dicts with its two nets and both values."""
+    ports, resistors = filter_resistors(netlist.expanded(cells_file))
+    outside = {"gref": "top", "gline": "bottom"}
+    drops = []
+    for index, (_, first, second) in enumerate(resistors):
+        drops.append(f"let drop{index} = v({net_path(first, ports, 'xfilter', outside)}) - v({net_path(second, ports, 'xfilter', outside)})\n"
+                     f"let ohms{index} = abs(drop{index}) / abs(i(vsense))\n"
+                     f"echo \"resistor{index}_ohm = $&ohms{index}\"\n")
+    deck = pathlib.Path(folder) / f"resistors{tag}.sp"
+    deck.write_text(f"""* filter resistors at the corner
 .include {header}
-.include {netlist}
+.include {cells_file}
 vacross top 0 10m
-xfilter top bottom 0 gate_filter
+vsupply supply 0 1.8
+xfilter top bottom 0 0 supply gate_filter
 vsense bottom 0 0
 .control
 set num_threads=1
 op
-let resistance = 0.01 / i(vsense)
-print resistance
-.endc
+let resistance = 0.01 / abs(i(vsense))
+echo "resistance_ohm = $&resistance"
+{"".join(drops)}.endc
 .end
 """)
-    model_resistance = ngspice.figure(ngspice.run(deck, folder), "resistance")
-    if not model_resistance > 0:
-        raise RuntimeError(f"filter resistance is {model_resistance} Ohm")
-    return model_resistance, model_resistance * tempco_factor(temp_c, SHEET_OHMS[res_corner])
+    log = ngspice.run(deck, folder)
+    total = ngspice.figure(log, "resistance_ohm")
+    factor = tempco_factor(temp_c, SHEET_OHMS[res_corner])
+    found = []
+    for index, (name, first, second) in enumerate(resistors):
+        model_ohms = ngspice.figure(log, f"resistor{index}_ohm")
+        if not model_ohms > 0:
+            raise RuntimeError(f"filter resistor {name} is {model_ohms} Ohm")
+        found.append({"name": name, "nets": (first, second), "model_ohms": model_ohms, "ohms": model_ohms * factor})
+    if abs(sum(entry["model_ohms"] for entry in found) / total - 1) > 1e-3:
+        raise RuntimeError(f"the filter resistors add up to {sum(entry['model_ohms'] for entry in found):.6g} Ohm, not {total:.6g}")
+    return ports, found
 
 
-def filter_correction(model_resistance, resistance):
-    """A deck line that brings the gate filter from the models' resistance to the corrected one.
+def resistor_lines(ports, resistors):
+    """Deck lines that bring each filter resistor in the macro to its corrected R and put a noise probe across it.
 
-    The kit's models drop the resistor's temperature coefficient, so a noiseless conductance is placed
-    across the filter. The filter's pole, and with it the resistor's transfer below and near the pole,
-    then belongs to the corrected R. The conductance is negative where the coefficient raises R.
+    The kit's models drop the resistor's temperature coefficient, so a noiseless conductance across each
+    resistor, negative where the coefficient raises R, gives the filter its corrected pole. The probe
+    resistor rprobeN is the only noisy element across resistor N.
     """
-    conductance = 1 / resistance - 1 / model_resistance
-    return f"gtempco xdut.gref xdut.gline xdut.gref xdut.gline {conductance:.9e}\n"
+    outside = {"gref": "xdut.gref", "gline": "xdut.gline"}
+    lines = []
+    for index, entry in enumerate(resistors):
+        first, second = (net_path(net, ports, "xdut.xfilt", outside) for net in entry["nets"])
+        conductance = 1 / entry["ohms"] - 1 / entry["model_ohms"]
+        lines.append(f"gtempco{index} {first} {second} {first} {second} {conductance:.9e}\n")
+        lines.append(f"rprobe{index} {first} {second} {PROBE_OHMS:g}\n")
+    return "".join(lines)
 
 
-def noise_circuit(cells_file, header, correction, wires=None):
-    """The macro at code 255 with OUT held at 0.9 V, an AC current across the filter and the .noise input, ahead of a deck's control lines."""
+def resistor_term(probe_noise, ohms):
+    """The output noise power of one resistor from its probe's output noise: the probe gives sqrt(4kT / PROBE_OHMS) |H|,
+    the resistor adds 4kT / R |H|^2 at the same temperature."""
+    if not ohms > 0:
+        raise ValueError(f"resistance must be positive, got {ohms}")
+    return probe_noise ** 2 * PROBE_OHMS / ohms
+
+
+def noise_circuit(cells_file, header, ports, resistors, wires=None):
+    """The macro at code 255 with OUT held at 0.9 V, the filter's corrections and probes and the .noise input, ahead of a deck's control lines."""
     root = pathlib.Path(__file__).resolve().parents[1]
     extra = f".include {wires}\n" if wires else ""
     return f""".include {cells_file}
@@ -68,9 +145,8 @@ def noise_circuit(cells_file, header, correction, wires=None):
 * Return to the default solver, because ngspice runs no .noise on the KLU that the macro selects
 .option sparse
 .include {root}/benches/code255.spice
-{extra}{correction}vhold out 0 0.9
+{extra}{resistor_lines(ports, resistors)}vhold out 0 0.9
 hsense sense 0 vhold 1
-iinject xdut.gref xdut.gline dc 0 ac 1
 vinput input 0 dc 0 ac 1
 rinput input 0 1k
 .include {header}
@@ -84,9 +160,22 @@ def resistor_current_psd(resistance, temp_c):
     return 4 * BOLTZMANN * (temp_c + KELVIN) / resistance
 
 
-def with_resistor(simulated, transfer, resistance, temp_c):
-    """Output noise in A/rtHz: what .noise gave, with the resistor's 4kT/R through its transfer added."""
-    return math.sqrt(simulated ** 2 + resistor_current_psd(resistance, temp_c) * transfer ** 2)
+def probed_noise(path, count):
+    """Frequencies, the .noise total and each probe's output noise from a wrdata file of onoise_spectrum and count probes."""
+    try:
+        with warnings.catch_warnings():
+            warnings.simplefilter("ignore", UserWarning)
+            table = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise RuntimeError(f"{path} can't be read: {error}") from None
+    if table.shape[0] < 2 or table.shape[1] != 2 * (count + 1) or not np.all(np.isfinite(table)):
+        raise RuntimeError(f"{path} holds no sweep of the total and {count} probes")
+    frequencies = table[:, 0]
+    if np.any(table[:, 0::2] != frequencies[:, None]) or np.any(np.diff(frequencies) <= 0):
+        raise RuntimeError(f"{path} has frequencies out of order")
+    if np.any(table[:, 1::2] < 0):
+        raise RuntimeError(f"{path} holds a negative noise density")
+    return frequencies, table[:, 1], [table[:, 2 * index + 3] for index in range(count)]
 
 
 def read_sweep(path):

@@ -27,14 +27,6 @@ def test_tempco_lowers_resistance_when_hot():
     assert noise.tempco_factor(85.0, 2000.0) < 1 < noise.tempco_factor(-20.0, 2000.0)
 
 
-def test_resistor_term_adds_in_power():
-    print("3 and 4 pA/rtHz add to 5")
-    temp_c, gain = 27.0, 0.5
-    resistance = noise.resistor_current_psd(1.0, temp_c) * gain ** 2 / 16e-24
-    assert noise.with_resistor(3e-12, gain, resistance, temp_c) == pytest.approx(5e-12, rel=1e-9)
-    assert noise.with_resistor(3e-12, 0.0, resistance, temp_c) == pytest.approx(3e-12)
-
-
 def test_interpolation_on_log_axes():
     frequencies = np.array([1.0, 10.0, 100.0, 1e4])
     assert noise.at_frequency(frequencies, 1 / frequencies, 1e3) == pytest.approx(1e-3, rel=1e-9)
@@ -167,31 +159,125 @@ def test_device_totals_refuse_negative_or_nan_generators(tmp_path, value):
         noise.device_noise(*noise.read_raw(path))
 
 
-def test_resistor_transfer_follows_the_corrected_resistance(tmp_path):
-    print("an R C gate line at ff_hot: the transfer at 10 Hz must belong to R with its temperature coefficient")
-    model_resistance, capacitance = 153e6, 98e-12
-    resistance = model_resistance * noise.tempco_factor(85.0, noise.SHEET_OHMS["low"])
-    deck = tmp_path / "gate_line.sp"
-    deck.write_text(f"""* gate line alone
-.subckt line vss
-vref gref vss 0
-rfilter gref gline {model_resistance}
-cline gline vss {capacitance}
+CHAIN = """.subckt line_res_xhigh_po a b sub r=1 c=1
+rbody a b {r}
+ca a sub {c}
+cb b sub {c}
 .ends
-xdut 0 line
-iinject xdut.gref xdut.gline dc 0 ac 1
-{noise.filter_correction(model_resistance, resistance)}.control
-ac dec 1 10 1k
-let impedance = mag(v(xdut.gline))
-let low = impedance[0]
-let high = impedance[2]
-print low high
+.subckt gate_filter GREF GLINE VSS FAST VDD
+XR1 GREF r1 VSS line_res_xhigh_po r=10meg c=5p
+XR2 r1 r2 VSS line_res_xhigh_po r=10meg c=5p
+XR3 r2 GLINE VSS line_res_xhigh_po r=10meg c=5p
+.ends
+"""
+
+
+def chain_terms(ohms, node_capacitance, line_capacitance, reference_ohms, gm, frequency, temp_c):
+    """Each resistor's output noise power in the chain by nodal analysis, with R corrected."""
+    omega = 2 * math.pi * frequency
+    nodes = len(ohms) + 1
+    admittance = np.zeros((nodes, nodes), dtype=complex)
+    admittance[0, 0] += 1 / reference_ohms
+    for node in range(nodes):
+        ends = (node > 0) + (node < nodes - 1)
+        admittance[node, node] += 1j * omega * node_capacitance * ends
+    admittance[-1, -1] += 1j * omega * line_capacitance
+    for index, value in enumerate(ohms):
+        for a, b in ((index, index), (index + 1, index + 1)):
+            admittance[a, b] += 1 / value
+        admittance[index, index + 1] -= 1 / value
+        admittance[index + 1, index] -= 1 / value
+    terms = []
+    for index, value in enumerate(ohms):
+        injected = np.zeros(nodes, dtype=complex)
+        injected[index], injected[index + 1] = -1, 1
+        transfer = gm * np.linalg.solve(admittance, injected)[-1]
+        terms.append(noise.resistor_current_psd(value, temp_c) * abs(transfer) ** 2)
+    return terms
+
+
+def test_resistor_probes_give_each_resistor_its_own_transfer(tmp_path):
+    print("three 10 MOhm segments corrected to 9 MOhm, 5 pF at each end, 20 pF on the line: the last one dominates at 1 kHz")
+    ports, found = noise.filter_resistors(CHAIN)
+    resistors = [{"name": name, "nets": (first, second), "model_ohms": 10e6, "ohms": 9e6} for name, first, second in found]
+    deck = tmp_path / "chain.sp"
+    deck.write_text(f"""* filter chain with a known answer
+{CHAIN}
+.subckt chip VSS
+vref top VSS 0
+rreference top gref 100k
+xfilt gref gline VSS VSS VSS gate_filter
+cline gline VSS 20p
+.ends
+xdut 0 chip
+gsense sense 0 xdut.gline 0 1e-4
+rsense sense 0 1 noisy=0
+vinput input 0 dc 0 ac 1
+rinput input 0 1k
+{noise.resistor_lines(ports, resistors)}.control
+noise v(sense) vinput dec 10 1 100k 1
+setplot noise1
+wrdata {tmp_path}/onoise.txt onoise_spectrum {" ".join(f"onoise_rprobe{index}" for index in range(3))}
 .endc
 .end
 """)
-    log = ngspice.run(deck, tmp_path)
+    ngspice.run(deck, tmp_path)
+    frequencies, total, probes = noise.probed_noise(tmp_path / "onoise.txt", 3)
 
-    # Compare with the corrected pole, 8% away from the models' pole at 10 Hz
-    for name, frequency in (("low", 10.0), ("high", 1e3)):
-        expected = resistance / abs(1 + 2j * math.pi * frequency * resistance * capacitance)
-        assert ngspice.figure(log, name) == pytest.approx(expected, rel=1e-3)
+    expected = chain_terms([9e6] * 3, 5e-12, 20e-12, 100e3, 1e-4, 1e3, 27.0)
+    found_terms = [noise.resistor_term(noise.at_frequency(frequencies, probe, 1e3), 9e6) for probe in probes]
+    assert expected[-1] > 1.3 * expected[0]
+    assert found_terms == pytest.approx(expected, rel=0.01)
+
+
+def test_filter_resistors_from_schematic_and_extracted_lines():
+    print("schematic and extracted resistor lines, ports named as the subcircuit gives them")
+    extracted = """.subckt gate_filter GREF GLINE VSS FAST VDD
+X1 GLINE net_1 VSS sky130_fd_pr__res_xhigh_po_0p35 l=2035
+X0 GREF net_1 VSS sky130_fd_pr__res_xhigh_po_0p35 l=2035
+X2 GLINE sw GREF GREF sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+C0 GLINE VSS 1p
+.ends
+"""
+    ports, resistors = noise.filter_resistors(extracted)
+    assert ports == ["gref", "gline", "vss", "fast", "vdd"]
+    assert resistors == [("x0", "gref", "net_1"), ("x1", "net_1", "gline")]
+    outside = {"gref": "xdut.gref", "gline": "xdut.gline"}
+    assert noise.net_path("net_1", ports, "xdut.xfilt", outside) == "xdut.xfilt.net_1"
+    assert noise.net_path("gline", ports, "xdut.xfilt", outside) == "xdut.gline"
+    with pytest.raises(RuntimeError):
+        noise.net_path("vdd", ports, "xdut.xfilt", outside)
+
+
+@pytest.mark.parametrize("lines", [
+    "X0 GREF a VSS res_xhigh_po\nX1 a GLINE VSS res_xhigh_po\nX2 a b VSS res_xhigh_po\n",
+    "X0 GREF a VSS res_xhigh_po\nX1 b GLINE VSS res_xhigh_po\n",
+    "X0 GREF a VSS res_xhigh_po\n",
+])
+def test_filter_resistors_that_form_no_chain_fail(lines):
+    print("a branch, a break and an open end")
+    with pytest.raises(RuntimeError):
+        noise.filter_resistors(f".subckt gate_filter GREF GLINE VSS\n{lines}.ends\n")
+
+
+def test_filter_without_resistors_fails():
+    with pytest.raises(RuntimeError):
+        noise.filter_resistors(".subckt gate_filter GREF GLINE VSS\nC0 GREF GLINE 1p\n.ends\n")
+    with pytest.raises(ValueError):
+        noise.filter_resistors(".subckt other A\n.ends\n")
+
+
+def test_resistor_term_known_answer_and_bad_resistance():
+    print("a probe of 1 TOhm reading 1e-16 A/rtHz across a 1 MOhm resistor: 1e-20 A^2/Hz")
+    assert noise.resistor_term(1e-16, 1e6) == pytest.approx(1e-26 * 1e12 / 1e6)
+    assert noise.resistor_term(1e-16, 1e6) == pytest.approx(4 * noise.resistor_term(1e-16, 4e6))
+    with pytest.raises(ValueError):
+        noise.resistor_term(1e-16, 0.0)
+
+
+@pytest.mark.parametrize("text", ["1 2 1 3\n10 2 10 3\n", "1 2 1 3 1 4\n10 2 10 3 20 4\n", "1 2 1 -3 1 4\n10 2 10 3 10 4\n", ""])
+def test_probed_noise_refuses_garbled(tmp_path, text):
+    path = tmp_path / "onoise.txt"
+    path.write_text(text)
+    with pytest.raises(RuntimeError):
+        noise.probed_noise(path, 2)
