@@ -1,6 +1,7 @@
 # Meanta build and checks
 
 CELLS := mirror_trim trim_unit gate_filter bias_cascode dac_unit switch_driver
+LEAVES := mirror_trim gate_filter bias_cascode switch_driver
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3
@@ -16,7 +17,7 @@ build/.setup: requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	@mkdir -p build && touch $@
 
-netlists: setup $(NETLISTS) array
+netlists: setup $(NETLISTS) build/cells/mirror_trim_units.spice array
 
 # Netlist each leaf cell as a real .subckt; xschem exits non-zero on an open pin
 build/cells/%.spice: cells/%.sch cells/%.sym
@@ -26,6 +27,10 @@ build/cells/%.spice: cells/%.sch cells/%.sym
 
 # The trim unit's subcircuit is written into the mirror's netlist too
 build/cells/mirror_trim.spice: cells/trim_unit.sch cells/trim_unit.sym
+
+# The drawn mirror's LVS netlist, with each trim unit on its own, typed from the schematic's
+build/cells/mirror_trim_units.spice: build/cells/mirror_trim.spice spice/mirror_trim_units.py
+	$(PYTHON) spice/mirror_trim_units.py $< $@
 
 # Type the array from its generator and fail if the committed copy differs
 array:
@@ -45,10 +50,25 @@ codes: netlists layout model
 pytest: setup netlists layout model
 	$(PYTHON) -m pytest -v tests
 
-# Sign off every configuration: the drawn array alone, then the macro
+# Sign off every configuration, the macro beside the drawn leaves, which run one after another on two
+# of the eight cores. Each run's output is kept whole in its log and printed when the run ends.
+LEAF_CONFIGS := dac_array $(LEAVES)
+SIGNOFF_LOGS := build/signoff-logs
+SIGNOFF_RUN = mkdir -p $(SIGNOFF_LOGS); signoff run signoff/$(1).toml -j $(2) > $(SIGNOFF_LOGS)/$(1).log 2>&1; \
+	result=$$?; cat $(SIGNOFF_LOGS)/$(1).log; echo "signoff: signoff/$(1).toml exit $$result"; test $$result -eq 0
+
+.PHONY: signoff-macro signoff-leaves
+
 signoff: netlists layout model
-	signoff run signoff/dac_array.toml
-	signoff run signoff/meanta.toml
+	$(MAKE) -j 2 signoff-macro signoff-leaves
+
+signoff-macro:
+	@$(call SIGNOFF_RUN,meanta,6)
+
+signoff-leaves:
+	@status=0; for config in $(LEAF_CONFIGS); do \
+	  $(call SIGNOFF_RUN,$$config,2) || status=1; \
+	done; exit $$status
 
 test: pytest signoff
 
@@ -92,19 +112,41 @@ PYTHON_EXE ?= $(PYTHON)
 
 .PHONY: layout layout-plot
 
-layout: build/layout/dac_array.mag build/cells/dac_array.spice
+# Each leaf's script writes its cells into a folder of its own, because the kit's device
+# generators name their cells alike in every script
+LEAF_LAYOUTS := $(foreach leaf,$(LEAVES),build/layout/$(leaf)/$(leaf).mag)
+
+layout: build/layout/dac_array.mag $(LEAF_LAYOUTS) build/cells/dac_array.spice
+
+# Magic echoes every box command, so its output goes to a log beside the cells, and only the
+# script's own summary, whose lines begin with the cell's name, is printed
+DRAW = magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(basename $@).log 2>&1 \
+	|| { tail -n 40 $(basename $@).log; echo "magic: $< failed, log in $(basename $@).log"; exit 1; }; \
+	grep '^$(notdir $(basename $@)): ' $(basename $@).log || { echo "magic: $< printed no summary"; exit 1; }; \
+	test -s $@
 
 build/layout/dac_array.mag: layout/dac_array.tcl
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/dac_array.tcl < /dev/null
-	@test -s $@
+	@mkdir -p $(@D)
+	@echo "magic: $<"
+	@$(DRAW)
+
+.SECONDEXPANSION:
+$(LEAF_LAYOUTS): layout/$$(notdir $$(basename $$@)).tcl
+	@mkdir -p $(@D)
+	@echo "magic: $<"
+	@$(DRAW)
 
 build/cells/dac_array.spice: build/cells/dac_unit.spice spice/dac_array.spice
 	cat build/cells/dac_unit.spice spice/dac_array.spice > $@
 
-layout-plot: doc/layout.png
+layout-plot: doc/layout.png doc/leaves.png
 
 doc/layout.png: build/layout/dac_array.mag doc/plot_layout.py
-	$(PYTHON_EXE) doc/plot_layout.py build/layout/dac_array.gds $@
+	$(PYTHON_EXE) doc/plot_layout.py $@ build/layout/dac_array.gds
+
+# The four leaves side by side at one scale
+doc/leaves.png: $(LEAF_LAYOUTS) doc/plot_layout.py
+	$(PYTHON_EXE) doc/plot_layout.py $@ $(foreach leaf,$(LEAVES),build/layout/$(leaf)/$(leaf).gds)
 
 # Trim yield, outside CI: the trim mirror over 300 mismatch samples at tt, recorded in
 # doc/trim-yield.md. signoff exits non-zero when a sample misses a row, which the record

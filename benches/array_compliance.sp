@@ -1,6 +1,6 @@
 * Meanta array compliance: the drawn array alone at code 255, OUT swept from 0.55 V to 1.4 V
 
-* The bias cell has no layout, so it is included here rather than listed as a cell
+* Only the array is listed in its configuration, so the bias cell comes in on its schematic here
 .include ../build/cells/bias_cascode.spice
 
 vdd vdd 0 {vdd}

@@ -37,11 +37,12 @@ def probes(array_ports):
 
 
 def control_lines(nodes):
-    """Two operating points, code 255 then code 0, printing every node's voltage."""
-    lines = ["op"]
+    """Two operating points, code 255 then code 0, printing every node's voltage and how far GLINE sits from GREF."""
+    offset = "let offset = abs(v(xdut.gline) - v(xdut.gref)) * 1e6"
+    lines = ["op", offset, 'echo "offset_high_uv = $&offset"']
     lines += [f'let level = v("{node}")\necho "high_{index} = $&level"' for index, node in enumerate(nodes)]
     lines += [f"alter vcode{bit} dc=0" for bit in range(8)]
-    lines += ["op"]
+    lines += ["op", offset, 'echo "offset_low_uv = $&offset"']
     lines += [f'let level = v("{node}")\necho "low_{index} = $&level"' for index, node in enumerate(nodes)]
     return "\n".join(lines)
 
@@ -90,6 +91,7 @@ set num_threads=1
     print(f"gline_coupling_ff = {sum(coupled.values()) * 1e15:.6g}")
     print(f"gline_switched_ff = {sum(moving.values()) * 1e15:.6g}")
     print(f"charge_fc = {abs(charge) * 1e15:.6g}")
+    print(f"gline_offset_uv = {max(found['offset_high_uv'], found['offset_low_uv']):.6g}")
 
 
 if __name__ == "__main__":

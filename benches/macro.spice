@@ -6,7 +6,7 @@
 .option klu
 
 * Defaults, which the corner's and a row's parameters override
-.param trim=12 iref=1u
+.param trim=12 iref=1u fast_high=0
 
 * supply and reference
 vdd vdd 0 {vdd}
@@ -24,7 +24,11 @@ rcode2 sc2 code2 1k
 rcode1 sc1 code1 1k
 rcode0 sc0 code0 1k
 
-xdut vdd 0 iref code7 code6 code5 code4 code3 code2 code1 code0 trim4 trim3 trim2 trim1 trim0 out meanta
+* FAST through 1 kOhm, low so that the filter is in, unless a run sets fast_high=1
+vfast sfast 0 {fast_high*vdd}
+rfast sfast fast 1k
+
+xdut vdd 0 iref code7 code6 code5 code4 code3 code2 code1 code0 trim4 trim3 trim2 trim1 trim0 fast out meanta
 
 * The filter's res_xhigh_po can settle on a false operating point, so both ends are seeded.
 .nodeset v(xdut.gref)=0.74 v(xdut.gline)=0.74

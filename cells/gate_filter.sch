@@ -10,6 +10,15 @@ sqrt(R) C of at least 1.1e-6 at the fast hot corner keeps the
 resistor noise near 2 pA/rtHz at 1 kHz.
 The symbol shows 11.6 MOhm per segment from the sheet resistance.
 The kit model narrows the width to about 0.27 um and gives 15 MOhm.} 270 0 0 0 0.25 0.25 {}
+T {Fast-settle switch MS
+Minimum W 0.42 L 0.15 nfet, so its channel charge stays near 0.3 fC.
+It sits in an isolated p-well over deep n-well at VDD, with its body
+on GREF, so both junctions see V(GLINE) - V(GREF), about 0 V, and no
+leakage or gmin current reaches GLINE.
+With FAST high it bypasses the resistor chain, and GLINE follows
+GREF through the reference's 1/gm in about 10 us.} 1180 -620 0 0 0.25 0.25 {}
+T {NF1/PF1 and NF2/PF2, minimum inverters
+that drive MS's gate fully to VDD or VSS} 420 -620 0 0 0.25 0.25 {}
 T {39 MIM units of 30 x 30 um, 70 pF
 With about 30 pF of array gate
 the corner is near 9 Hz.} 1860 0 0 0 0.25 0.25 {}
@@ -157,3 +166,85 @@ model=cap_mim_m3_1
 spiceprefix=X}
 C {devices/opin.sym} 2140 -200 0 0 {name=p2 lab=GLINE}
 C {devices/iopin.sym} 140 -40 2 0 {name=p3 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 520 -300 0 0 {name=NF1
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+model=nfet_01v8
+spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 520 -440 0 0 {name=PF1
+L=0.15
+W=0.84
+nf=1
+mult=1
+ad=0.2436
+pd=2.26
+as=0.2436
+ps=2.26
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 540 -330 0 0 {name=lf1 sig_type=std_logic lab=fastb}
+C {devices/lab_pin.sym} 500 -300 0 0 {name=lf2 sig_type=std_logic lab=FAST}
+C {devices/lab_pin.sym} 540 -270 0 0 {name=lf3 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 540 -470 0 0 {name=lf4 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 540 -410 0 0 {name=lf5 sig_type=std_logic lab=fastb}
+C {devices/lab_pin.sym} 500 -440 0 0 {name=lf6 sig_type=std_logic lab=FAST}
+N 540 -300 580 -300 {lab=VSS}
+C {devices/lab_pin.sym} 580 -300 0 1 {name=lf7 sig_type=std_logic lab=VSS}
+N 540 -440 580 -440 {lab=VDD}
+C {devices/lab_pin.sym} 580 -440 0 1 {name=lf8 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 760 -300 0 0 {name=NF2
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+model=nfet_01v8
+spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 760 -440 0 0 {name=PF2
+L=0.15
+W=0.84
+nf=1
+mult=1
+ad=0.2436
+pd=2.26
+as=0.2436
+ps=2.26
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 780 -330 0 0 {name=lf9 sig_type=std_logic lab=sw}
+C {devices/lab_pin.sym} 740 -300 0 0 {name=lf10 sig_type=std_logic lab=fastb}
+C {devices/lab_pin.sym} 780 -270 0 0 {name=lf11 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 780 -470 0 0 {name=lf12 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 780 -410 0 0 {name=lf13 sig_type=std_logic lab=sw}
+C {devices/lab_pin.sym} 740 -440 0 0 {name=lf14 sig_type=std_logic lab=fastb}
+N 780 -300 820 -300 {lab=VSS}
+C {devices/lab_pin.sym} 820 -300 0 1 {name=lf15 sig_type=std_logic lab=VSS}
+N 780 -440 820 -440 {lab=VDD}
+C {devices/lab_pin.sym} 820 -440 0 1 {name=lf16 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 -400 0 0 {name=MS
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1060 -430 0 0 {name=lf17 sig_type=std_logic lab=GLINE}
+C {devices/lab_pin.sym} 1020 -400 0 0 {name=lf18 sig_type=std_logic lab=sw}
+C {devices/lab_pin.sym} 1060 -370 0 0 {name=lf19 sig_type=std_logic lab=GREF}
+N 1060 -400 1100 -400 {lab=GREF}
+C {devices/lab_pin.sym} 1100 -400 0 1 {name=lf20 sig_type=std_logic lab=GREF}
+C {devices/ipin.sym} 140 -120 0 0 {name=p4 lab=FAST}
+C {devices/iopin.sym} 140 -80 2 0 {name=p5 lab=VDD}

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before design work by reviewers who had only the specification and the plan. The first review found DR-1 to DR-9. The second added R2-1 to R2-3, each worked through the plan by hand and then checked here with the shortest simulation that shows it. A third review re-measured the first transistor-level cut with its own decks and found R3-1 to R3-5. The plan for the drawn array was reviewed before it was drawn and gave DR-10 to DR-14. The plan for the behavioural model, the datasheet and the drawn array's benches was read once more against the first cut's files and gave DR-15 to DR-19. Every case below held for the design it was found in. No limit of the specification was eased to meet any of them.
+The plan was reviewed twice before design work by reviewers who had only the specification and the plan. The first review found DR-1 to DR-9. The second added R2-1 to R2-3, each worked through the plan by hand and then checked here with the shortest simulation that shows it. A third review re-measured the first transistor-level cut with its own decks and found R3-1 to R3-5. The plan for the drawn array was reviewed before it was drawn and gave DR-10 to DR-14. The plan for the behavioural model, the datasheet and the drawn array's benches was read once more against the first cut's files and gave DR-15 to DR-19. The plan of the second release was read against the first release as built and gave DR-20 to DR-27. The fast-settle mode and the drawn leaves take DR-20, DR-23, DR-25 and DR-26. DR-21, DR-22, DR-24 and DR-27 belong to the hard macro and the segmented MSBs, which are not built yet. Every case below held for the design it was found in. No limit of the specification was eased to meet any of them.
 
 .. list-table::
    :header-rows: 1
@@ -25,8 +25,8 @@ The plan was reviewed twice before design work by reviewers who had only the spe
    * - DR-3
      - With M5 at a plain quarter size and the unit current, M4's body effect and the moderate-inversion V_DSAT leave M2 in triode, and the compliance and vcas noise rows fail.
      - serious
-     - M5 is 1/4.42 of the 32-cell reference's W/L and carries 1.5 times the reference current, about 6.6 times the unit's current density.
-     - Compliance row at every corner. The headroom testbench prints V_DS - V_DSAT of M2's top segment, which saturates first, on the schematic (96.9 mV at ss_cold, 96.9 mV or more at every crossing).
+     - M5 carries 1.5 times the reference current, about 6.6 times the unit's current density. It was 1/4.42 of the 32-cell reference's W/L, which left M4 only 36.5 mV at 85 C, so it is now 1/4.07 (three W 3.30 um segments), still below a quarter, and vcas sits 19 to 27 mV lower.
+     - Compliance row at every corner. The headroom testbench prints V_DS - V_DSAT of M2's top segment, which saturates first, and of M4, on the schematic: M2 80.0 mV at ss_cold and M4 57.5 mV at ff_hot at the least, 50 mV or more for both at every corner and crossing (note on cascode headroom).
    * - DR-4
      - The search compares the last two codes tried, so at IREF 1.00 uA it writes code 13 (+1.14%) where 12 is right.
      - serious
@@ -147,3 +147,23 @@ The plan was reviewed twice before design work by reviewers who had only the spe
      - minor
      - Benches probe no net inside dac_array. Probes of the top level and of the blocks that stay schematic remain.
      - Noise rows, schematic and extracted, each with the resistor term.
+   * - DR-20
+     - A transmission gate across the filter resistor puts junctions on GLINE, and ngspice's gmin alone then moves GLINE 58 to 105 uV off GREF through the 180 MOhm. The transient benches refuse a start 20 uV off, and the real junction leakage at 85 C would shift full scale by about 0.13 LSB.
+     - serious
+     - The FAST switch is one W 0.42 um, L 0.15 um nfet_01v8 in an isolated p-well over deep n-well at VDD, its body on GREF, its gate driven to VDD or VSS from FAST through two minimum inverters, all inside gate_filter. Both junctions then sit at V(GLINE) - V(GREF).
+     - gline_offset row at every corner (gline_charge testbench, FAST low, codes 255 and 0): «OFFSET». The fast_power_up testbench holds power-up within 1 ms and the steps when FAST falls within 0.05 LSB at every corner: «FAST».
+   * - DR-23
+     - CI took about 30 minutes on 8 cores, 17 of them in the model's planted fault, which reran the 30-sample inl row on two cores. Four leaf configurations and their rows would push it far past that.
+     - serious
+     - The model's fault is aimed at the project row inl_nominal (INL at tt on the nominal model run, at most 1 LSB), which reads the model bench's run that the agreement row already makes. ``make test`` runs the macro's configuration on six cores beside the leaf configurations, which run one after another on two, and Magic's output goes to a log under ``build/layout``.
+     - CI time in the closing notes: «CI».
+   * - DR-25
+     - The noise bench added the filter's 4kT/R as one current across the whole chain of twelve resistors, although the resistors' own capacitance to the substrate makes the chain a distributed line at 1 kHz.
+     - serious
+     - A 1 TOhm probe resistor across each filter resistor makes .noise give that resistor's own transfer to OUT, and each resistor's 4kT/R is added through it with the kit's temperature coefficient applied to each resistor alone. The bench finds the resistors by their model in the configured gate filter, twelve on the schematic and 60 bars on the drawn filter, and orders them from GREF to GLINE.
+     - Noise rows, schematic and extracted, and the filter's own row (gate_filter configuration). A noise test checks the probes against nodal analysis of a three-segment chain whose last segment dominates. «NOISE»
+   * - DR-26
+     - The schematic figures swapped only the array back to its schematic, so with every leaf drawn noise_1khz_schematic and carry_dnl would run on extracted leaves, still labelled schematic.
+     - minor
+     - The command benches put every leaf that signoff marks as extracted back on its schematic, with the array's estimated wire loads, and fail a cells file that still holds an extracted subcircuit or lacks a leaf. A leaf's own configuration gets the other leaves on their schematics the same way.
+     - noise_1khz_schematic and carry_dnl rows. Cells tests swap a drawn array and filter, and fail a leftover extracted leaf and a leaf with no schematic.

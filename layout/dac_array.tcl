@@ -363,7 +363,7 @@ foreach net $ports {
 # Report the size and each group's centroid against the centre of the active grid
 set centre_x [expr {$pitch * ($columns / 2 + 1)}]
 set centre_y $row_y([expr {$active_rows / 2 + 1}])
-puts [format "array: %d x %d sites, %.2f x %.2f um of sites (%.4f mm2), site pitch %.2f x %.2f um" \
+puts [format "dac_array: %d x %d sites, %.2f x %.2f um of sites (%.4f mm2), site pitch %.2f x %.2f um" \
     $grid_columns $grid_rows $width $height [expr {$width * $height * 1e-6}] $pitch $row_height]
 foreach name [lsort [array names sites]] {
     set count [expr {[llength $sites($name)] / 2}]
@@ -375,7 +375,7 @@ foreach name [lsort [array names sites]] {
     }
     set dx [expr {round(($sum_x / $count - $centre_x) * 1000) / 1000.0 + 0.0}]
     set dy [expr {round(($sum_y / $count - $centre_y) * 1000) / 1000.0 + 0.0}]
-    puts [format "centroid %-4s %3d cells: dx %7.3f um (%5.2f pitch), dy %7.3f um (%5.2f pitch)" \
+    puts [format "dac_array: centroid %-4s %3d cells: dx %7.3f um (%5.2f pitch), dy %7.3f um (%5.2f pitch)" \
         $name $count $dx [expr {$dx / $pitch}] $dy [expr {$dy / $row_height}]]
 }
 

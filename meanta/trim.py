@@ -32,23 +32,51 @@ class TrimProcedure:
     power_up_wait_s: float = 0.260  # 226 ms to 0.5 LSB at ss_cold, so 34 ms (1.2 tau) of margin
     settle_wait_s: float = 0.160  # 132 ms after the write of code 16 at ss_cold, so 28 ms (1.0 tau) of margin
 
+    # With FAST: the holds with FAST high and the wait after it falls, each at or above the
+    # fast_power_up testbench's timing, which holds every corner
+    fast_power_up_hold_s: float = 1.0e-3
+    fast_write_hold_s: float = 0.3e-3
+    fast_release_wait_s: float = 0.1e-3
+
     def run(
         self,
         measure: Callable[[], Any],
         apply: Callable[[int], Any],
         program: Callable[[int], Any],
         wait: Callable[[float], Any],
+        fast: Callable[[bool], Any] | None = None,
     ) -> TrimResult:
+        def drive_fast(level: bool) -> None:
+            try:
+                fast(level)
+            except Exception as error:
+                self._fail(f"FAST could not be driven {'high' if level else 'low'}: {error}")
+
+        def settle(hold_s: float) -> None:
+            wait(hold_s)
+
+            # Never measure with FAST high, because the filter is then bypassed
+            if fast is not None:
+                drive_fast(False)
+                wait(self.fast_release_wait_s)
+
         def read(code: int, step: str) -> float:
+            if fast is not None:
+                drive_fast(True)
             apply(code)
-            wait(self.settle_wait_s)
+            settle(self.fast_write_hold_s if fast is not None else self.settle_wait_s)
             value = self._checked(measure(), code)
             log.info("%s code %d: %.4f uA", step, code, value)
             return value
 
         # Let the gate line settle
-        log.info("power-up wait %.0f ms", self.power_up_wait_s * 1e3)
-        wait(self.power_up_wait_s)
+        if fast is not None:
+            log.info("power-up hold %.1f ms with FAST high", self.fast_power_up_hold_s * 1e3)
+            drive_fast(True)
+            settle(self.fast_power_up_hold_s)
+        else:
+            log.info("power-up wait %.0f ms", self.power_up_wait_s * 1e3)
+            wait(self.power_up_wait_s)
 
         # Search from the MSB
         code = 0

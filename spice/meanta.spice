@@ -1,12 +1,12 @@
 * Meanta top level
 
-.subckt meanta VDD VSS IREF CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 OUT
+.subckt meanta VDD VSS IREF CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 FAST OUT
 
 * input mirror, trim and fold
 xtrim IREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 gref vcas VDD VSS mirror_trim
 
-* gate-line filter
-xfilt gref gline VSS gate_filter
+* gate-line filter, bypassed while FAST is high
+xfilt gref gline VSS FAST VDD gate_filter
 
 * cascode bias
 xbias vcas VSS bias_cascode

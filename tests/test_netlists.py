@@ -2,6 +2,7 @@
 
 import pathlib
 import re
+import sys
 
 import pytest
 
@@ -71,3 +72,25 @@ def test_top_drives_each_bit_from_its_own_pin():
     lines = logical_lines(ROOT / "spice" / "meanta.spice")
     drivers = {words[0]: words[1:4] for words in map(str.split, lines) if words[0].startswith("xdrv")}
     assert drivers == {f"xdrv{bit}": [f"CODE{bit}", f"d{bit}", f"db{bit}"] for bit in range(8)}
+
+
+def test_mirror_units_written_one_by_one():
+    print("each branch of N trim units becomes N single units on the same nets, the rest unchanged")
+    sys.path.insert(0, str(ROOT / "spice"))
+    import mirror_trim_units
+
+    text = ".subckt mirror_trim IREF VSS\nXMI IREF IREF VSS VSS trim_unit units=3\nXSN a b c VSS sky130_fd_pr__nfet_01v8 mult=54\n.ends\n"
+    written = mirror_trim_units.units(text).splitlines()
+    assert written[2:5] == [f"XMI_{index} IREF IREF VSS VSS trim_unit units=1" for index in range(3)]
+    assert "XSN a b c VSS sky130_fd_pr__nfet_01v8 mult=54" in written
+    with pytest.raises(SystemExit):
+        mirror_trim_units.units(".subckt mirror_trim IREF VSS\n.ends\n")
+
+
+def test_built_mirror_units_count():
+    print("the drawn mirror's netlist holds 167 single trim units")
+    path = ROOT / "build" / "cells" / "mirror_trim_units.spice"
+    if not path.exists():
+        pytest.fail(f"{path} is missing: run 'make netlists' first")
+    units = [line for line in logical_lines(path) if line.split()[-1] == "units=1" and "trim_unit" in line]
+    assert len(units) == 167

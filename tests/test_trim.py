@@ -31,10 +31,13 @@ class FakeDut:
     """A part on a simulated tester, with its own clock for settling."""
 
     def __init__(self, iref_ua, gain=1.0, tau_ms=0.0, bad_at=None, reading=None,
-                 missing=False, drift_from=None, drift=1.0, **_):
+                 missing=False, drift_from=None, drift=1.0, fast_tau_ms=None, **_):
         self.iref_ua = iref_ua
         self.gain = gain
         self.tau_s = tau_ms * 1e-3
+        self.filter_tau_s = self.tau_s
+        self.fast_tau_s = None if fast_tau_ms is None else fast_tau_ms * 1e-3
+        self.fast_high = False
         self.bad_at = bad_at
         self.bad_reading = None if missing else reading
         self.drift_from = drift_from
@@ -69,7 +72,16 @@ class FakeDut:
         self.events.append(("wait", seconds))
         self.now += seconds
 
+    def fast(self, level):
+        # Restart the exponential from where it is, with the time constant of the new state
+        self.events.append(("fast", level))
+        self.start_ua = self.current()
+        self.applied_at = self.now
+        self.fast_high = level
+        self.tau_s = self.fast_tau_s if level else self.filter_tau_s
+
     def measure(self):
+        assert not self.fast_high, "a reading was taken with FAST high"
         self.measurements += 1
         self.events.append(("measure",))
         if self.measurements == self.bad_at:
@@ -87,8 +99,8 @@ class FakeDut:
     def applied(self):
         return [event[1] for event in self.events if event[0] == "apply"]
 
-    def run(self, procedure):
-        return procedure.run(self.measure, self.apply, self.program, self.wait)
+    def run(self, procedure, fast=False):
+        return procedure.run(self.measure, self.apply, self.program, self.wait, self.fast if fast else None)
 
 
 def load_devices():
@@ -257,3 +269,86 @@ def test_progress_lines_can_be_silenced(caplog):
     with caplog.at_level(logging.WARNING, logger="meanta.trim"):
         FakeDut(1.00).run(TrimProcedure())
     assert caplog.records == []
+
+
+# fast_power_up testbench at ss_cold, its slowest corner, in ms: the power-up to 0.5 LSB with FAST
+# high until 1 ms, and the write of code 31 over code 0 to 0.5 LSB with FAST high
+FAST_POWER_UP_MS = 0.0
+FAST_WRITE_MS = 0.0
+FAST_TAU_MS = 0.03
+
+
+def fast_waits(dut):
+    return [event[1] for event in dut.events if event[0] == "wait"]
+
+
+@pytest.mark.parametrize("fast", [False, True])
+def test_known_answer_and_reference_errors_in_both_modes(fast):
+    print(f"FAST {'driven' if fast else 'not driven'}: nominal, then 1.20 and 0.80 uA in both orders")
+    for iref_ua, code in ((1.00, 12), (1.20, 1), (0.80, 29), (1.20, 1)):
+        dut = FakeDut(iref_ua, tau_ms=SLOWEST_TAU_MS, fast_tau_ms=FAST_TAU_MS)
+        result = dut.run(TrimProcedure(), fast=fast)
+        assert result.code == code and dut.programmed == [code]
+        assert result.full_scale_ua == pytest.approx(dut.law(code), rel=1e-3)
+        if iref_ua == 1.00:
+            assert dut.applied == DEVICES["nominal"]["applied"]
+
+
+def test_fast_mode_sequence_and_waits():
+    procedure = TrimProcedure()
+    dut = FakeDut(1.00, tau_ms=SLOWEST_TAU_MS, fast_tau_ms=FAST_TAU_MS)
+    result = dut.run(procedure, fast=True)
+    waits = fast_waits(dut)
+    print(f"code {result.code}, {len(dut.applied)} readings, {1e3 * sum(waits):.2f} ms of waits")
+
+    # Every reading follows FAST high, the code, the hold, FAST low and the release wait
+    assert dut.events[:4] == [("fast", True), ("wait", procedure.fast_power_up_hold_s), ("fast", False),
+                              ("wait", procedure.fast_release_wait_s)]
+    body = dut.events[4:-1]
+    assert len(body) == 6 * len(dut.applied)
+    for index in range(0, len(body), 6):
+        assert body[index] == ("fast", True) and body[index + 1][0] == "apply"
+        assert body[index + 2:index + 6] == [("wait", procedure.fast_write_hold_s), ("fast", False),
+                                             ("wait", procedure.fast_release_wait_s), ("measure",)]
+    assert dut.events[-1] == ("program", 12)
+    assert sum(waits) <= 20e-3
+
+
+def test_fast_waits_follow_the_slowest_corner():
+    procedure = TrimProcedure()
+    print(f"ss_cold with FAST: power-up {FAST_POWER_UP_MS} ms, write {FAST_WRITE_MS} ms")
+    assert FAST_POWER_UP_MS > 0 and FAST_WRITE_MS > 0
+    assert procedure.fast_power_up_hold_s >= 1.5 * FAST_POWER_UP_MS * 1e-3
+    assert procedure.fast_write_hold_s >= 1.5 * FAST_WRITE_MS * 1e-3
+    readings = 8
+    total = procedure.fast_power_up_hold_s + (readings + 1) * procedure.fast_release_wait_s + readings * procedure.fast_write_hold_s
+    assert total <= 20e-3
+
+
+def test_reading_with_fast_high_is_caught():
+    print("a tester whose FAST line sticks high")
+    dut = FakeDut(1.00, fast_tau_ms=FAST_TAU_MS)
+
+    def stuck(level):
+        FakeDut.fast(dut, True)
+
+    with pytest.raises(AssertionError, match="FAST high"):
+        TrimProcedure().run(dut.measure, dut.apply, dut.program, dut.wait, stuck)
+    assert dut.programmed == []
+
+
+@pytest.mark.parametrize("fails_on", [1, 2, 7])
+def test_fast_callback_that_raises_fails_the_part(fails_on):
+    dut = FakeDut(1.00, fast_tau_ms=FAST_TAU_MS)
+    calls = []
+
+    def fast(level):
+        calls.append(level)
+        if len(calls) == fails_on:
+            raise OSError("FAST relay open")
+        dut.fast(level)
+
+    with pytest.raises(TrimError, match="FAST could not be driven"):
+        TrimProcedure().run(dut.measure, dut.apply, dut.program, dut.wait, fast)
+    print(f"FAST failed on call {fails_on}: nothing programmed")
+    assert dut.programmed == []

@@ -16,7 +16,7 @@ Meanta is an 8-bit current-sinking DAC hard macro on SKY130. It cancels ambient 
 
 The 1 uA from the host enters an NMOS input diode of 66 units. Each unit is 21 segments of W 0.42 um, L 18.3 um in series (the leaf `trim_unit`), for about 0.2% matching. The diode's copies, a base branch of 54 units and binary branches of 1, 2, 4, 8 and 16 units, sum to I_t = IREF (54 + k) / 66 for trim code k. Each copy sits behind an identical steering pair, so a cleared bit sends its current to VDD and every branch node stays put. A cascoded PMOS mirror of W 64 um, L 16 um devices folds I_t into the reference, 32 unit cells placed in the array, and sources 1.5 I_t into the bias diode. The fold devices are that large because their mismatch, not the trim units', decides whether a part with a reference 20% off can still be trimmed.
 
-The array cell is a unit source M2 (three W 0.42 um, L 18.3 um segments in series, because the kit's models stop at L 20.2 um), a cascode M4 and an NMOS switch pair that steers 31.4 nA to OUT or to VDD. The cascode gate comes from the high-swing bias diode M5, sized just below a quarter of the W/L of the 32-cell reference and fed 1.5 times its current. M2 then runs 97 mV or more above its saturation voltage at every corner and crossing (headroom testbench, schematic), and the cell's output resistance approaches gm ro^2 down to 0.55 V at OUT. A 180 MOhm res_xhigh_po and 70 pF of MIM filter the gate line (corner near 9 Hz by hand calculation), which sets the output noise at 1 kHz. The switch drivers skew their last stages so that the complementary gates cross high and one switch of a pair always conducts.
+The array cell is a unit source M2 (three W 0.42 um, L 18.3 um segments in series, because the kit's models stop at L 20.2 um), a cascode M4 and an NMOS switch pair that steers 31.4 nA to OUT or to VDD. The cascode gate comes from the high-swing bias diode M5, sized just below a quarter of the W/L of the 32-cell reference and fed 1.5 times its current. M5 is 1/4.07 of the reference's W/L, which shares the stack so that M2 keeps 80 mV or more above its saturation voltage and M4 57 mV or more at every corner and crossing (headroom testbench, schematic), and the cell's output resistance approaches gm ro^2 down to 0.55 V at OUT. A 180 MOhm res_xhigh_po and 70 pF of MIM filter the gate line (corner near 9 Hz by hand calculation), which sets the output noise at 1 kHz. While FAST is high, a minimum nfet_01v8 across the filter resistor lets GLINE follow GREF through the reference's own 1/gm in about 10 us, so the macro settles after power-up and after a trim write in about a millisecond rather than in 13 to 27 ms time constants. The switch sits in an isolated p-well over deep n-well at VDD with its body on GREF, so both of its junctions see V(GLINE) - V(GREF), about 0 V, and no leakage reaches GLINE when it is off. The switch drivers skew their last stages so that the complementary gates cross high and one switch of a pair always conducts.
 
 The macro holds no logic. CODE and TRIM drive the transistor-level switch drivers and steering pairs directly, so no logic fault applies and none is planted. Nor does it hold a feedback amplifier or a self-biased block, because every bias derives from the current into IREF, so no stability or start-up row applies. The power-up transient starts from zero with VDD and IREF ramping together, and every node reaches its DC value (record of power-up and trim settling).
 
@@ -94,6 +94,7 @@ The corners were also crossed, outside CI, at ss with 1.62 V and 85 C, ff with 1
 | IREF | analog input | 1.00 uA sourced in by the host, sits near 0.93 V |
 | CODE[7:0] | input | DAC code, CODE[7] is the MSB, static CMOS levels |
 | TRIM[4:0] | input | full-scale trim code, TRIM[4] is the MSB, static |
+| FAST | input | high bypasses the gate-line filter for fast settling after power-up and trim writes; must be low whenever OUT is measured; static CMOS levels |
 | OUT | analog output | sinks the DAC current, compliance 0.55 to 1.4 V |
 
 ## Using the project
