@@ -131,7 +131,7 @@ build/layout/dac_array.mag: layout/dac_array.tcl
 	@$(DRAW)
 
 .SECONDEXPANSION:
-$(LEAF_LAYOUTS): layout/$$(notdir $$(basename $$@)).tcl
+$(LEAF_LAYOUTS): layout/$$(notdir $$(basename $$@)).tcl layout/draw.tcl
 	@mkdir -p $(@D)
 	@echo "magic: $<"
 	@$(DRAW)

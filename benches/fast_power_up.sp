@@ -85,6 +85,7 @@ alterparam trim_write = 12
 reset
 op
 let fs = i(vsense)
+set fs_value = "$&fs"
 let fs_ua = fs * 1e6
 echo "fs_ua = $&fs_ua"
 let offset = 1e6 * (v(xdut.gline) - v(xdut.gref))
@@ -99,6 +100,7 @@ reset
 save i(vsense) xdut.gline xdut.gref
 tran $&max_step $&stop 0 $&max_step
 let iout = i(vsense)
+let fs = $fs_value
 let lsb = fs / 255
 
 * Power-up: the last time outside the band before FAST rises again, against the DC value

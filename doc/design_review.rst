@@ -151,7 +151,7 @@ The plan was reviewed twice before design work by reviewers who had only the spe
      - A transmission gate across the filter resistor puts junctions on GLINE, and ngspice's gmin alone then moves GLINE 58 to 105 uV off GREF through the 180 MOhm. The transient benches refuse a start 20 uV off, and the real junction leakage at 85 C would shift full scale by about 0.13 LSB.
      - serious
      - The FAST switch is one W 0.42 um, L 0.15 um nfet_01v8 in an isolated p-well over deep n-well at VDD, its body on GREF, its gate driven to VDD or VSS from FAST through two minimum inverters, all inside gate_filter. Both junctions then sit at V(GLINE) - V(GREF).
-     - gline_offset row at every corner (gline_charge testbench, FAST low, codes 255 and 0): «OFFSET». The fast_power_up testbench holds power-up within 1 ms and the steps when FAST falls within 0.05 LSB at every corner: «FAST».
+     - gline_offset row at every corner (gline_charge testbench, FAST low, codes 255 and 0): «OFFSET». The fast_power_up testbench holds power-up within 1 ms and the steps when FAST falls within 0.05 LSB at every corner: 0.288, 0.334 and 0.277 ms to power up at tt, ss_cold and ff_hot, 0.0086 LSB at most when FAST falls after power-up and 0.0079 LSB after a trim write (fast_power_up testbench, extracted leaves, note on fast settle).
    * - DR-23
      - CI took about 30 minutes on 8 cores, 17 of them in the model's planted fault, which reran the 30-sample inl row on two cores. Four leaf configurations and their rows would push it far past that.
      - serious

@@ -1,30 +1,7 @@
 # Meanta cascode bias
 
-set root [file dirname [file dirname [file normalize [info script]]]]
-file mkdir $root/build/layout/bias_cascode
-cd $root/build/layout/bias_cascode
-file delete {*}[glob -nocomplain *.mag *.gds]
-
-proc um {value} {
-    return [format %.3f [expr {round($value * 200) / 200.0}]]
-}
-
-proc rect {layer x0 y0 x1 y1} {
-    box [um $x0]um [um $y0]um [um $x1]um [um $y1]um
-    paint $layer
-}
-
-proc via1 {x y} {
-    rect m1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-    rect m2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-proc via2 {x y} {
-    rect m2 [expr {$x - 0.185}] [expr {$y - 0.14}] [expr {$x + 0.185}] [expr {$y + 0.14}]
-    rect m3 [expr {$x - 0.2}] [expr {$y - 0.3}] [expr {$x + 0.2}] [expr {$y + 0.3}]
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
+workspace bias_cascode
 
 load bias_cascode
 catch {cellname delete (UNNAMED)}
@@ -102,13 +79,8 @@ box 10um -0.9um 14um 0.1um
 label VSS c metal3
 port make 2
 
-# Report the drawn size. signoff takes its area figure from the GDS with the implants, so that
-# figure can be a little larger.
-select top cell
-lassign [box values] bx0 by0 bx1 by1
-set scale [expr {[cif scale out] * 1.0}]
-set width [expr {($bx1 - $bx0) * $scale}]
-set height [expr {($by1 - $by0) * $scale}]
+# Report the drawn size
+lassign [drawn_size] width height
 puts [format "bias_cascode: %.2f x %.2f um drawn (%.1f um2, %.5f mm2), three M5 segments W 3.30 L 18.3 under a 30 x 30 um MIM" \
     $width $height [expr {$width * $height}] [expr {$width * $height * 1e-6}]]
 set stack_height [expr {$base(M5A) + 4.18 + 0.75}]

@@ -1,10 +1,7 @@
 # Meanta gate-line filter
 
-set root [file dirname [file dirname [file normalize [info script]]]]
-set folder $root/build/layout/gate_filter
-file mkdir $folder
-cd $folder
-file delete {*}[glob -nocomplain *.mag *.gds]
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
+workspace gate_filter
 
 # Resistor chain: twelve 2035 um resistors of five straight bars each
 set resistors 12
@@ -29,27 +26,6 @@ set switch_y 8.6
 set ring_y 13.0
 set tie_y [expr {$ring_y - 0.65}]
 set mim_y 16.0
-
-proc um {value} {
-    return [format %.3f [expr {round($value * 200) / 200.0}]]
-}
-
-proc rect {layer x0 y0 x1 y1} {
-    box [um $x0]um [um $y0]um [um $x1]um [um $y1]um
-    paint $layer
-}
-
-proc via1 {x y} {
-    rect m1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-    rect m2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-proc via2 {x y} {
-    rect m2 [expr {$x - 0.185}] [expr {$y - 0.14}] [expr {$x + 0.185}] [expr {$y + 0.14}]
-    rect m3 [expr {$x - 0.2}] [expr {$y - 0.3}] [expr {$x + 0.2}] [expr {$y + 0.3}]
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
 
 proc via3 {x y} {
     rect m3 [expr {$x - 0.21}] [expr {$y - 0.16}] [expr {$x + 0.21}] [expr {$y + 0.16}]
@@ -87,19 +63,13 @@ proc extent {cell layer} {
     return $bbox
 }
 
-proc place {cell name x y} {
-    box [um $x]um [um $y]um [um $x]um [um $y]um
-    getcell $cell child 0 0
-    identify $name
-}
-
 # Place a minimum-length transistor with one gate contact and its channel centred at (x, y).
 # Such a cell is not centred on its channel, so the channel is found from its nmos or pmos layer.
 proc transistor {name device width contact x y} {
     set cell [generate $device w $width l 0.15 nf 1 guard 0 \
         topc [expr {$contact eq "top"}] botc [expr {$contact eq "bottom"}]]
     lassign [extent $cell [expr {[string match *nfet* $device] ? "nmos" : "pmos"}]] x0 y0 x1 y1
-    place $cell $name [expr {$x - ($x0 + $x1) / 2}] [expr {$y - ($y0 + $y1) / 2}]
+    place $cell [expr {$x - ($x0 + $x1) / 2}] [expr {$y - ($y0 + $y1) / 2}] $name
 }
 
 load gate_filter
@@ -111,7 +81,7 @@ lassign [extent $resistor locali] ring_x0 ring_y0 ring_x1 ring_y1
 lassign [extent $resistor metal1] pad_x0 pad_y0 pad_x1 pad_y1
 set resistor_x [expr {0.3 - $ring_x0}]
 set resistor_y [expr {$ring_y - $ring_y0}]
-place $resistor R $resistor_x $resistor_y
+place $resistor $resistor_x $resistor_y R
 set bar_pitch [expr {($pad_x1 - $pad_x0 - 0.25) / ($bars - 1)}]
 proc bar_x {index} {
     global resistor_x pad_x0 bar_pitch
@@ -167,7 +137,7 @@ lassign [extent $mim mimcap] cap_x0 cap_y0 cap_x1 cap_y1
 lassign [extent $mim metal4] top_x0 top_y0 top_x1 top_y1
 set mim_origin_x [expr {$mim_x - $plate_x0}]
 set mim_origin_y [expr {$mim_y - $plate_y0}]
-place $mim C $mim_origin_x $mim_origin_y
+place $mim $mim_origin_x $mim_origin_y C
 set plate_right [expr {$mim_origin_x + $plate_x1}]
 set plate_top [expr {$mim_origin_y + $plate_y1}]
 rect m3 $mim_x $mim_y $plate_right $plate_top

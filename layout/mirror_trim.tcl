@@ -1,30 +1,18 @@
 # Meanta trim mirror
 
-set root [file dirname [file dirname [file normalize [info script]]]]
-set work $root/build/layout/mirror_trim
-file mkdir $work
-cd $work
-file delete {*}[glob -nocomplain *.mag *.gds]
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
+set work [workspace mirror_trim]
 
-proc um {value} {
-    return [format %.3f [expr {round($value * 200) / 200.0}]]
-}
-
-proc rect {layer x0 y0 x1 y1} {
-    box [um $x0]um [um $y0]um [um $x1]um [um $y1]um
-    paint $layer
-}
-
-# Vias with their own metal pads. The metal2 pad of a via2 is long in y, so that it fits
+# Draw narrow vias. Their metal1 and metal2 pads run along y rather than x, so that they fit
 # between two device columns 0.44 um apart.
-proc via1 {x y} {
+proc narrow_via1 {x y} {
     foreach layer {m1 m2} {
         rect $layer [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
     }
     rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
-proc via2 {x y} {
+proc narrow_via2 {x y} {
     rect m2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
     rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
     rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
@@ -51,11 +39,6 @@ proc device {model args} {
         delete
     }
     return $devices($key)
-}
-
-proc place {def x y} {
-    box [um $x]um [um $y]um [um $x]um [um $y]um
-    getcell $def child 0 0
 }
 
 load mirror_trim
@@ -197,7 +180,7 @@ proc contact_row {y0 y1 left right} {
 set gate_rows [list $gate_contact_low $gate_contact_top]
 foreach y $gate_rows {
     contact_row $y [expr {$y + 0.17}] [expr {$gate_left + 0.24}] [expr {$xe + 1.2 + 0.16}]
-    via1 $trunk_x(IREF) [expr {$y + 0.085}]
+    narrow_via1 $trunk_x(IREF) [expr {$y + 0.085}]
     reach IREF [expr {$y + 0.085}]
 }
 
@@ -262,7 +245,7 @@ foreach name $order {
     rect li [expr {$xe - 0.335}] [expr {$yc - 0.085}] [expr {$xe + 0.035}] [expr {$yc + 0.085}]
     rect mcon [expr {$xe - 0.235}] [expr {$yc - 0.085}] [expr {$xe - 0.065}] [expr {$yc + 0.085}]
     rect m1 [expr {$xe - 0.295}] [expr {$yc - 0.13}] [expr {$trunk_x($net) + 0.13}] [expr {$yc + 0.13}]
-    via1 $trunk_x($net) $yc
+    narrow_via1 $trunk_x($net) $yc
     reach $net $yc
     incr index
 }
@@ -316,7 +299,7 @@ proc fingers {model w count x y} {
     for {set j 0} {$j <= $count} {incr j} {
         set c [expr {$x + ($j - $count / 2.0) * $step}]
         lappend columns $c
-        via1 $c $y
+        narrow_via1 $c $y
     }
     set top_right $x
     set bottom_right $x
@@ -336,7 +319,7 @@ proc fingers {model w count x y} {
     rect m1 [expr {$c0 - 0.6}] [expr {$y + $low}] $top_right [expr {$y + $high}]
     rect m1 [expr {$c0 - 0.6}] [expr {$y - $high}] $bottom_right [expr {$y - $low}]
     set join [expr {$c0 - 0.47}]
-    via1 $join $y
+    narrow_via1 $join $y
     return [list $join $columns]
 }
 
@@ -383,22 +366,22 @@ foreach {name count drain gate source} $switches {
     if {$source ne $previous_source} {
         set s [lindex $sources 0]
         vstrap m2 $s $track_y($source) [expr {$switch_y - 0.9}]
-        via2 $s $track_y($source)
+        narrow_via2 $s $track_y($source)
         pin $source $s
     }
     set previous_source $source
 
     # Drop fold drains onto the bus over the bars, and raise VDD drains past it
     if {$drain eq "fold"} {
-        via2 $first_drain $fold_y
+        narrow_via2 $first_drain $fold_y
     } else {
         vstrap m2 $first_drain [expr {$switch_y + 1.2}] $vdd_y
-        via2 $first_drain $vdd_y
+        narrow_via2 $first_drain $vdd_y
     }
     pin $drain $first_drain
 
     vstrap m2 $join $switch_y $track_y($gate)
-    via2 $join $track_y($gate)
+    narrow_via2 $join $track_y($gate)
     pin $gate $join
 }
 set switch_right $x
@@ -409,7 +392,7 @@ rect psc [expr {$switch_x + 3.12}] [expr {$tap_y - 0.085}] [expr {$switch_right 
 rect li [expr {$switch_x + 3.04}] [expr {$tap_y - 0.085}] [expr {$switch_right - 1.04}] [expr {$tap_y + 0.085}]
 rect mcon [expr {$switch_x + 3.12}] [expr {$tap_y - 0.085}] [expr {$switch_right - 1.12}] [expr {$tap_y + 0.085}]
 rect m1 $vss_x [expr {$tap_y - 0.15}] [expr {$switch_right - 1.09}] [expr {$tap_y + 0.15}]
-via1 $vss_x $tap_y
+narrow_via1 $vss_x $tap_y
 
 # Inverters, NI over a substrate tap and PI in an n-well with its tap, joined in metal2
 set inverter_x [expr {$switch_right + 3.0}]
@@ -419,18 +402,18 @@ for {set bit 0} {$bit < 5} {incr bit} {
     fingers pfet_01v8 0.84 1 $x $inverter_p_y
     lassign $columns s d
     vstrap m2 $join $track_y(TRIM$bit) $inverter_p_y
-    via2 $join $track_y(TRIM$bit)
+    narrow_via2 $join $track_y(TRIM$bit)
     pin TRIM$bit $join
     vstrap m2 $d $track_y(trimb$bit) $inverter_p_y
-    via2 $d $track_y(trimb$bit)
+    narrow_via2 $d $track_y(trimb$bit)
     pin trimb$bit $d
     vstrap m2 $s $track_y(VSS) $inverter_n_y
-    via2 $s $track_y(VSS)
+    narrow_via2 $s $track_y(VSS)
     pin VSS $s
-    via1 $s [expr {$inverter_n_y - 1.2}]
+    narrow_via1 $s [expr {$inverter_n_y - 1.2}]
     vstrap m2 $s $inverter_p_y $vdd2_y
-    via1 $s $vdd2_y
-    via2 $s $vdd2_y
+    narrow_via1 $s $vdd2_y
+    narrow_via2 $s $vdd2_y
     set last_inverter $x
 }
 set inverter_left [expr {$inverter_x - 1.2}]
@@ -484,14 +467,14 @@ foreach name $fold_order {
 
     # Tie the cascode source to its node track and its drain to its output bus
     set node $node_of($name)
-    via1 $drain $node_y($node)
-    via2 $drain $node_y($node)
+    narrow_via1 $drain $node_y($node)
+    narrow_via2 $drain $node_y($node)
     lappend node_x($node) $drain
     set output $output_of($cascode_of($name))
     set out [expr {$xc + 0.395}]
-    via1 $out [expr {$cascode_y - 1.4}]
+    narrow_via1 $out [expr {$cascode_y - 1.4}]
     vstrap m2 $out $output_y($output) [expr {$cascode_y - 1.4}]
-    via2 $out $output_y($output)
+    narrow_via2 $out $output_y($output)
     set output_right $out
     incr index
 }
@@ -515,21 +498,21 @@ set pk_y [expr {$cascode_y - 2.255 + 0.935}]
 place [device pfet_01v8 w 1 l 5 nf 1] $pk_x $pk_y
 rect m1 [expr {$pk_x - 2.76}] [expr {$pk_y - 0.935}] [expr {$pk_x - 2.48}] [expr {$pk_y - 0.5}]
 set vdd_trunk_x [expr {$pk_x + 2.97 + 1.0}]
-via1 [expr {$pk_x + 2.645}] $pk_y
+narrow_via1 [expr {$pk_x + 2.645}] $pk_y
 hstrap m2 $pk_y [expr {$pk_x + 2.645}] [expr {$vdd_trunk_x + 0.25}] 0.15
 
 # Run pcas from its trunk to the cascode gate bar, which goes on to PK
 hstrap m1 $pcas_y [expr {$pcas_x - 0.16}] [expr {$pk_x - 2.48}] 0.115
 hstrap m3 $pcas_y [expr {$trunk_x(pcas) - 0.2}] [expr {$pcas_x + 0.2}]
-via1 $pcas_x $pcas_y
-via2 $pcas_x $pcas_y
-via2 $trunk_x(pcas) $pcas_y
+narrow_via1 $pcas_x $pcas_y
+narrow_via2 $pcas_x $pcas_y
+narrow_via2 $trunk_x(pcas) $pcas_y
 reach pcas $pcas_y
 
 # Join the mirror gates (fold) along the top, with the VDD bus and n-well tap above
 set gate_bar_low [expr {$mirror_y + 32.025}]
 rect m1 [expr {$fold_trunk_x - 0.16}] $gate_bar_low [expr {$mirror_right - 0.49}] [expr {$gate_bar_low + 0.23}]
-via1 $fold_trunk_x [expr {$gate_bar_low + 0.115}]
+narrow_via1 $fold_trunk_x [expr {$gate_bar_low + 0.115}]
 rect m2 [expr {$fold_left + 0.07}] 104.2 [expr {$vdd_trunk_x + 0.25}] 105.7
 rect nsd [expr {$fold_left + 0.2}] 105.1 [expr {$pk_x + 2.8}] 105.5
 rect nsc [expr {$fold_left + 0.32}] 105.215 [expr {$pk_x + 2.68}] 105.385
@@ -541,14 +524,14 @@ rect nwell [expr {$fold_left - 0.2}] 33.6 [expr {$pk_x + 3.2}] 105.9
 
 # Fold, VDD and VSS trunks into the switch block
 vstrap m2 $fold_trunk_x $fold_y [expr {$gate_bar_low + 0.275}] 0.25
-via2 $fold_trunk_x $fold_y
-via2 $fold_trunk_x $output_y(fold)
+narrow_via2 $fold_trunk_x $fold_y
+narrow_via2 $fold_trunk_x $output_y(fold)
 vstrap m2 $vdd_trunk_x $vdd_y 105.7 0.25
-via2 $vdd_trunk_x $vdd_y
-via2 $vdd_trunk_x $vdd2_y
+narrow_via2 $vdd_trunk_x $vdd_y
+narrow_via2 $vdd_trunk_x $vdd2_y
 vstrap m2 $vss_x 0.05 $track_y(VSS) 0.25
-via1 $vss_x [expr {($edge_tap_low + $dummy_contact_low + 0.29) / 2}]
-via2 $vss_x $track_y(VSS)
+narrow_via1 $vss_x [expr {($edge_tap_low + $dummy_contact_low + 0.29) / 2}]
+narrow_via2 $vss_x $track_y(VSS)
 
 # Fold output buses, with room for the labels at the left
 hstrap m3 $output_y(fold) [expr {$fold_trunk_x - 0.2}] [expr {$output_right + 0.2}]
@@ -559,7 +542,7 @@ foreach net {IT IB} {
 # Switch block tracks: sources back to their trunks, gates and supplies along the block
 foreach net {nbase nt4 nt3 nt2 nt1 nt0} {
     hstrap m3 $track_y($net) [expr {$trunk_x($net) - 0.2}] [expr {$track_high($net) + 0.2}]
-    via2 $trunk_x($net) $track_y($net)
+    narrow_via2 $trunk_x($net) $track_y($net)
     reach $net $track_y($net)
 }
 hstrap m3 $fold_y [expr {$fold_trunk_x - 0.2}] [expr {$track_high(fold) + 0.2}] 0.3

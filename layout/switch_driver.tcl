@@ -1,24 +1,7 @@
 # Meanta switch driver
 
-set root [file dirname [file dirname [file normalize [info script]]]]
-file mkdir $root/build/layout/switch_driver
-cd $root/build/layout/switch_driver
-file delete {*}[glob -nocomplain *.mag *.gds]
-
-proc um {value} {
-    return [format %.3f [expr {round($value * 200) / 200.0}]]
-}
-
-proc rect {layer x0 y0 x1 y1} {
-    box [um $x0]um [um $y0]um [um $x1]um [um $y1]um
-    paint $layer
-}
-
-proc via1 {x y} {
-    rect m1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-    rect m2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
+workspace switch_driver
 
 # Heights of the NMOS and PMOS boxes, the VDD rail and the input wires, and the column pitch (um)
 set nmos_y 0.8
@@ -117,13 +100,8 @@ box 0um 0.05um 1um 0.45um
 label VSS c metal1
 port make 5
 
-# Report the drawn size. signoff takes its area figure from the GDS with the implants, so that
-# figure can be a little larger.
-select top cell
-lassign [box values] bx0 by0 bx1 by1
-set scale [expr {[cif scale out] * 1.0}]
-set cell_width [expr {($bx1 - $bx0) * $scale}]
-set cell_height [expr {($by1 - $by0) * $scale}]
+# Report the drawn size
+lassign [drawn_size] cell_width cell_height
 puts [format "switch_driver: %.2f x %.2f um drawn (%.1f um2, %.5f mm2), 4 columns on a %.2f um pitch" \
     $cell_width $cell_height [expr {$cell_width * $cell_height}] [expr {$cell_width * $cell_height * 1e-6}] $pitch]
 

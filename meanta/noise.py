@@ -160,14 +160,20 @@ def resistor_current_psd(resistance, temp_c):
     return 4 * BOLTZMANN * (temp_c + KELVIN) / resistance
 
 
-def probed_noise(path, count):
-    """Frequencies, the .noise total and each probe's output noise from a wrdata file of onoise_spectrum and count probes."""
+def load_table(path):
+    """The numbers of an ngspice wrdata file as a table. A missing or garbled file fails."""
     try:
         with warnings.catch_warnings():
             warnings.simplefilter("ignore", UserWarning)
             table = np.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as error:
         raise RuntimeError(f"{path} can't be read: {error}") from None
+    return table
+
+
+def probed_noise(path, count):
+    """Frequencies, the .noise total and each probe's output noise from a wrdata file of onoise_spectrum and count probes."""
+    table = load_table(path)
     if table.shape[0] < 2 or table.shape[1] != 2 * (count + 1) or not np.all(np.isfinite(table)):
         raise RuntimeError(f"{path} holds no sweep of the total and {count} probes")
     frequencies = table[:, 0]
@@ -180,12 +186,7 @@ def probed_noise(path, count):
 
 def read_sweep(path):
     """Frequency and value columns of an ngspice wrdata file."""
-    try:
-        with warnings.catch_warnings():
-            warnings.simplefilter("ignore", UserWarning)
-            table = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise RuntimeError(f"{path} can't be read: {error}") from None
+    table = load_table(path)
     if table.shape[0] < 2 or table.shape[1] < 2 or not np.all(np.isfinite(table[:, :2])):
         raise RuntimeError(f"{path} holds no usable frequency sweep")
     if np.any(np.diff(table[:, 0]) <= 0):

@@ -92,5 +92,5 @@ def test_built_mirror_units_count():
     path = ROOT / "build" / "cells" / "mirror_trim_units.spice"
     if not path.exists():
         pytest.fail(f"{path} is missing: run 'make netlists' first")
-    units = [line for line in logical_lines(path) if line.split()[-1] == "units=1" and "trim_unit" in line]
+    units = [line for line in logical_lines(path) if line[0] in "xX" and line.split()[-2:] == ["trim_unit", "units=1"]]
     assert len(units) == 167

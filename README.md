@@ -43,6 +43,23 @@ The current array is drawn by `layout/dac_array.tcl`, one Magic script that gene
 
 The wiring that matters most is the coupling onto GLINE, because a charge put there decays only with the gate line's time constant, 13.1 ms at ff_hot to 27.4 ms at ss_cold (gate_line testbench, extracted array). The gline_charge testbench reads every capacitor between GLINE and another net from the extracted netlist, takes the nets' voltages from operating points at codes 0 and 255 with the amplifier's load, and sums the charge. In the sign-off run it is 1.96 to 2.14 fC over the corners (extracted, about 0.05 LSB), almost all of it from OUT, which moves 80 mV through the amplifier's 10 kOhm. D and DB couple equally and cancel.
 
+### Drawn leaves
+
+Each other leaf has a Magic script of its own under `layout/`, which shares a few drawing procedures from `layout/draw.tcl`, and a configuration of kind analog that includes its locked limits and holds one row on that block alone. `make layout` draws them into `build/layout/CELL/`. Each leaf's testbench includes the other blocks on their schematics, with the array's estimated wire loads, because a listed cell without a layout would fail its row.
+
+![Drawn leaves at one scale: trim mirror, gate filter, cascode bias, switch driver](doc/leaves.png)
+
+| Leaf | Drawn | Area | Row on the block alone |
+|---|---|---|---|
+| mirror_trim | 167 trim units as strips of 21 series gates under 21 shared poly columns, 0.69 um apart, the groups mirrored about the middle strip with two dummy strips at each end (every centroid offset 0.000 um), tap rows inside the stack for latch-up; the PMOS fold pairs common-centroid in the order P5 P1 P2 P5 P2 P1 P5, with the steering pairs and inverters beside them | 66,824 um² | trim step at most 1.5% (trim_block, the mirror alone) |
+| gate_filter | twelve 2035 um res_xhigh_po as 60 straight generator bars of 407 um in series (0.021 mm²), 39 MIM units of 30 x 30 um beside them (0.037 mm²), the FAST switch in a deep n-well whose p-well is tapped to GREF, and its two inverters | 62,662 um² | output noise at 1 kHz at most 4 pA/rtHz (noise, each extracted bar's 4kT/R through its own transfer) |
+| bias_cascode | M5's three W 3.30 um segments stacked under its 30 x 30 um MIM | 1,032 um² | compliance at most 0.5% (the macro with the array on its schematic) |
+| switch_driver | four columns, each a PMOS over its NMOS | 60 um² | settling of the 0-to-255 step within 3 us |
+
+The areas are each configuration's `CELL.area_um2`, the bounding box of the GDS that Magic writes. The drawn leaves add 0.131 mm² to the array's 0.058 mm², so the blocks take about 0.19 mm² before the top-level wiring. In the macro's configuration the filter, bias and drivers are simulated extracted with the array. The trim mirror stays on its schematic there, because ngspice takes about 4 minutes and 3 GB to set up its 3,507 extracted segments in every testbench (note on simulating the trim mirror unit by unit), and that item is open in `signoff/pending`. Its schematic gives each branch of N units one chain whose segments take N as their multiplier. `spice/mirror_trim_units.py` types the drawn topology, every unit its own chain, from that netlist for LVS.
+
+Magic's extraction counts the MIM's metal4 top plates over the metal3 bottom plate as about 3.2 pF of extra capacitance from GLINE to VSS, about 4.5% of the MIM, because the kit's Magic technology orders the MIM layer above metal5. The extracted filter therefore reads its resistor noise slightly low, and the schematic figure, which has no such term, is the higher of the two noise rows.
+
 ## Results
 
 Every figure below comes from `signoff run signoff/meanta.toml` in `.ci/run` on a clean clone of this design, except where a row names another run. The drawn current array is simulated as its extracted netlist with wiring capacitance (extracted), and the other blocks as their xschem netlists with junction areas (schematic). The specification takes two rows from the schematic array: their benches put the schematic array and its estimated wire loads in place of the extracted one. Note that signoff labels every row "met on the schematic" and writes `schematic` in its `spec/values.csv`, although each run's cells file holds the extracted array; the Array column gives the netlist that each bench ran. Worst means the worst of the corners tt, ss_cold (ss, 1.62 V, -20 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C), or of 30 fixed-seed mismatch samples at tt where a row says so. The model rows come from the behavioural model fed with block runs of the extracted array and the trim mirror (model).
@@ -116,11 +133,13 @@ You need the SKY130 PDK at `$PDK_ROOT`, ngspice, xschem, Magic, Netgen, KLayout,
 | `make gate-line` | [power-up and trim settling](doc/power-up.md) | the gate line's time constant and settle times at each corner (the record is written from its log) |
 | `make power-up` | [power-up and trim settling](doc/power-up.md) | the power-up and trim-write transient of the whole macro at ss_cold (about 5 minutes) |
 | `make plots` | `doc/*.png` | the datasheet's plots, each from its own run |
-| `make layout-plot` | `doc/layout.png` | the picture of the drawn array, from the built GDS |
+| `make layout-plot` | `doc/layout.png`, `doc/leaves.png` | the pictures of the drawn array and of the four other leaves at one scale, from the built GDS |
 
 ## Production trim
 
 `meanta/trim.py` holds the tester's procedure. It waits 260 ms after power-up and 160 ms after each trial code. The gate line settles with a time constant of 13.1 ms at ff_hot, 19.3 ms at tt and 27.4 ms at ss_cold, and at ss_cold the output current needs 226 ms after power-up and 132 ms after the search's first write to come within 0.5 LSB (`make gate-line`, extracted array, record of power-up and trim settling). It searches the five bits from the MSB, measures the result and its upper neighbour, and keeps the one nearer 8.00 uA. A reading that is missing, not finite or outside 4 to 14 uA fails the part, and so does a search that ends on code 0 or 31 without bracketing the target. The chosen code is re-measured and must lie within 8.00 uA +/-1.1% before it is programmed. A failed part raises `TrimError`, and nothing is programmed for it. The procedure takes the tester's `measure`, `apply`, `program` and `wait` as callbacks.
+
+Give it a fifth callback, `fast`, that drives the FAST pin, and the procedure uses the fast-settle mode. It holds FAST high for 1 ms after power-up and for 0.3 ms after each trial code, lowers FAST and waits 0.1 ms before every reading, so no reading is ever taken with the filter bypassed. At ss_cold the output settles in 0.334 ms after power-up and 0.104 ms after a write of 16 trim codes with FAST high (fast_power_up testbench, extracted leaves), so each hold keeps about three times the slowest settling. The waits of a whole trim, eight readings, add up to 4.3 ms with FAST against 1.54 s without it. A `fast` callback that raises fails the part, and nothing is programmed for it.
 
 The trim resolution depends on the reference. From the trim law, near 8.00 uA one trim step is 8.00 uA / (54 + k), which is 1.20% at IREF 0.80 uA (code 29), 1.52% at 1.00 uA (code 12) and 1.82% at 1.20 uA (code 1). The procedure keeps the nearer of two codes, so the trim itself leaves at most 0.6%, 0.8% and 0.9% of error at those references.
 

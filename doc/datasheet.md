@@ -34,6 +34,7 @@ The macro contains no logic. CODE and TRIM drive the transistor-level switch dri
 | IREF | analog input | Reference current, 1.00 uA nominal, sourced into the pin by the host. The pin sits near 0.93 V. |
 | CODE[7:0] | input | DAC code, CODE[7] is the MSB. Static CMOS levels between VSS and VDD. |
 | TRIM[4:0] | input | Full-scale trim code, TRIM[4] is the MSB. Static CMOS levels. The macro holds no trim storage, so you must drive these pins from your own register or fuses. |
+| FAST | input | High bypasses the gate-line filter, so the macro settles in well under a millisecond after power-up and after a trim write. Static CMOS levels. You must hold FAST low whenever OUT is measured or used. |
 | OUT | analog output | Sinks the DAC current. Compliance 0.55 to 1.4 V. |
 
 ## Operating conditions
@@ -84,7 +85,26 @@ The Netlist column gives what each testbench simulated. Extracted array means th
 
 The full-scale search ended on trim code 12 at IREF 1.00 uA, 29 at 0.80 uA and 1 at 1.20 uA, at every corner. The model testbench found trim code 29 at every corner and gave 8.0175, 8.0094 and 8.0238 uA of full scale at tt, ss_cold and ff_hot, against 8.0175, 8.0086 and 8.0241 uA from the whole macro at the same code. Every binding row is met. Of the stretch rows of the specification (Stretch rows), the DNL over every code is met, and the noise at 10 Hz is not.
 
-## Power-up and trim writes
+## Fast settle
+
+Hold FAST high from power-up until the reference chain has settled, and again while you write a new trim code. With FAST high a switch across the filter resistor lets GLINE follow GREF in about 10 us, so the settling is set by the reference chain itself. Lower FAST 1 ms after power-up and 0.3 ms after each trim write, and wait 0.1 ms before you measure.
+
+| Corner | Power-up to 0.5 LSB, FAST high | Step when FAST falls at 1 ms | Trim write of 16 codes to 0.5 LSB, FAST high | Step when FAST falls 0.3 ms after the write |
+|---|---|---|---|---|
+| tt | 0.288 ms | 0.0064 LSB | 0.051 ms | 0.0048 LSB |
+| ss_cold | 0.334 ms | 0.0044 LSB | 0.104 ms | 0.0040 LSB |
+| ff_hot | 0.277 ms | 0.0086 LSB | 0.047 ms | 0.0079 LSB |
+
+Every figure comes from the fast_power_up testbench, `signoff sim signoff/meanta.toml fast_power_up --corner CORNER --samples 0 -j 1`, with the array, filter, bias and drivers extracted and the trim mirror on its schematic. The testbench ramps VDD and IREF from zero in 10 us at trim code 12 and code 255, lowers FAST at 1 ms, raises it again and writes trim code 28 over code 12. The project holds the power-up time to 1 ms and both steps to 0.05 LSB at every corner.
+
+You must not measure OUT while FAST is high. The filter is then bypassed, and the output noise rises to the reference chain's unfiltered level: 7.36 pA/rtHz at 1 kHz at tt, against 1.85 pA/rtHz with FAST low (noise testbench, `signoff sim signoff/meanta.toml noise --corner tt --at fast_high=1`, extracted leaves). Release FAST only after the reference chain has settled. If FAST falls while GREF is still moving, GLINE is left behind and recovers only with the gate line's time constant below, which at ss_cold left the output 1 LSB low after a release at 0.5 ms.
+
+| | Without FAST | With FAST |
+|---|---|---|
+| Power-up to 0.5 LSB, ss_cold | 221.4 ms (power_up testbench, run before the filter was drawn) | 0.334 ms |
+| Waits of the production trim, eight readings | 1.54 s | 4.3 ms |
+
+## Power-up and trim writes without FAST
 
 The array's gates hang on GLINE, which the gate-line filter charges, so every change of the reference reaches OUT with the gate line's time constant. This holds for power-up and for every trim write. The settle time is counted until the output current stays within 0.5 LSB of its final DC value.
 
