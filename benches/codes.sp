@@ -2,6 +2,10 @@
 
 .include macro.spice
 
+* Return to the default solver for this transient. With the drawn filter and the FAST switch in
+* place, KLU took several times longer per step than the default solver.
+.option sparse
+
 .include tia.spice
 
 * Code sequence, one step every 2.5 us: 0 1 2 4 8 16 32 64 127 128 255.

@@ -2,6 +2,10 @@
 
 .include macro.spice
 
+* Return to the default solver for this transient. With the drawn filter and the FAST switch in
+* place, KLU took several times longer per step than the default solver.
+.option sparse
+
 .include tia.spice
 
 * Every bit rises at 2.5 us. DC value is code 255 for the reference operating point.

@@ -22,4 +22,4 @@ The production trim therefore holds FAST high for 1 ms after power-up, three tim
 
 ## Simulating it
 
-With KLU the power-up transient held its step near 75 ns once the supply ramp was over, so a 1.6 ms run would have taken hours. The default solver takes the 10 us steps allowed and runs the whole testbench in about 3 minutes, so this testbench does not select KLU as the other macro testbenches do.
+With KLU the power-up transient held its step near 75 ns once the supply ramp was over, so a 1.6 ms run would have taken hours. The default solver takes the 10 us steps allowed and runs the whole testbench in about 3 minutes, so this testbench does not select KLU. The codes and step testbenches slowed the same way once the filter was drawn and the FAST switch was in: at tt the settle run took 13 minutes on KLU and about 4 minutes on the default solver, with the same settling time (1.4404 against 1.4405 us). Both now return to the default solver, and the DC testbenches keep KLU.
