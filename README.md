@@ -34,7 +34,7 @@ The current array is drawn by `layout/dac_array.tcl`, one Magic script that gene
 |---|---|
 | Grid | 16 columns by 18 rows of active sites (255 cells, 32 reference cells and one spare), inside a ring of dummy cells, 18 by 20 sites in all |
 | Site | 21.2 um wide, 6.8 um tall (9.6 um in the two middle rows, which carry the switch lines of bits 4 to 0) |
-| Area | 57,648 um², the bounding box of the GDS that Magic writes (`dac_array.area_um2`); the trim mirror, filter and bias are not drawn yet, and the whole macro is estimated at about 0.18 mm² from the drawn array and the footprints of the kit's device generators for the rest (trim mirror's 3,507 long segments 0.086 mm², fold 0.008 mm², filter resistor 0.023 mm², MIM above them), or about 0.23 mm² with the trim mirror at the array's density (datasheet, Area) |
+| Area | 57,648 um², the bounding box of the GDS that Magic writes (`dac_array.area_um2`) |
 | Wiring | 13.3 pF extracted in all (`dac_array.wiring_fF`), 1.5 pF of it on OUT, under the 2 pF that the amplifier's 20 pF allows, and 4.6 pF on GLINE, almost all to VSS |
 | Matching | Every group is point-symmetric about the centre, so its centroid lies on it; bit 0 is one cell, placed next to the centre at 0.50 by 0.71 site pitches, and pairs with the spare site |
 | Gate line | GLINE runs on metal2 over each row's M2 devices, between VSS tracks, under a VSS plate on metal3 |
@@ -120,8 +120,8 @@ You need the SKY130 PDK at `$PDK_ROOT`, ngspice, xschem, Magic, Netgen, KLayout,
 
 | Command | What it does |
 |---|---|
-| `make` | netlists the leaf cells from their xschem schematics, checks the typed array netlist against its generator, draws the array, and runs the main job: the codes testbench at typical on the extracted array, which prints `error_lsb` |
-| `make test` | runs the Python tests, then `signoff run` on `signoff/dac_array.toml` and on `signoff/meanta.toml`, the whole sign-off |
+| `make` | netlists the leaf cells from their xschem schematics, checks the typed array netlist against its generator, draws the array and the four other leaves, and runs the main job: the codes testbench at typical with the drawn leaves extracted, which prints `error_lsb` |
+| `make test` | runs the Python tests, then `signoff run` on every configuration in `signoff/`: the macro on six cores beside the five drawn leaves, which run one after another on two; each run's output is kept in `build/signoff-logs/` and printed when it ends |
 
 `.ci/run` installs what these use and calls `make test`. The longer runs stay outside CI, and each records its results, failures included, under `doc/`:
 
@@ -151,7 +151,8 @@ The trim resolution depends on the reference. From the trim law, near 8.00 uA on
 | `spice/meanta.spice` | the top level, hand-written SPICE |
 | `model/meanta.va` | the behavioural model, Verilog-A |
 | `spice/dac_array.spice` | the current array's schematic netlist, typed by `spice/dac_array.py` |
-| `layout/dac_array.tcl` | the Magic script that draws the current array |
+| `layout/` | the Magic scripts that draw the current array and the four other leaves, and the drawing procedures that the leaves share |
+| `spice/mirror_trim_units.py` | types the drawn trim mirror's LVS netlist, every trim unit its own chain, from the schematic's |
 | `benches/` | ngspice testbenches and the command benches (`fullscale.py`, `noise.py`, `carry.py`, `gline_charge.py`, `model.py`, and `gate_line.py` and `noise_split.py` outside CI) |
 | `meanta/` | the trim procedure, the linearity arithmetic, the measurement code of the command benches and the trim-yield record |
 | `crossings/` | the configuration of the corner crossings and the script that writes their record |

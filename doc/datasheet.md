@@ -18,8 +18,8 @@ CODE[7:0] --> switch_driver (x8) --D, DB----------------------------------------
 |---|---|
 | mirror_trim | NMOS input diode of 66 units and copies of 54 units plus binary branches of 1 to 16 units, so I_t = IREF (54 + k) / 66 at trim code k. A cleared bit steers its branch to VDD. A cascoded PMOS mirror (W 64 um, L 16 um) folds I_t into the reference and 1.5 I_t into the bias diode. |
 | reference | 32 unit cells placed inside the array. Their common gate is GREF. |
-| gate_filter | 180 MOhm of res_xhigh_po and 70 pF of MIM between GREF and GLINE, which sets the output noise at 1 kHz. |
-| bias_cascode | High-swing bias diode M5, sized just below a quarter of the reference's W/L and fed 1.5 I_t. It sets the cascode gate VCAS. |
+| gate_filter | 180 MOhm of res_xhigh_po and 70 pF of MIM between GREF and GLINE, which sets the output noise at 1 kHz. A switch across the resistor, closed while FAST is high, bypasses it for fast settling. |
+| bias_cascode | High-swing bias diode M5, 1/4.07 of the reference's W/L, just below a quarter, and fed 1.5 I_t. It sets the cascode gate VCAS. |
 | dac_array | 255 unit cells in binary groups, common-centroid with a ring of dummies. Each cell is a source M2 (three W 0.42 um, L 18.3 um segments), a cascode M4 and an NMOS pair that steers 31.4 nA to OUT or to VDD. |
 | switch_driver | One per bit. It drives D and DB with skewed last stages, so that one switch of a pair always conducts. |
 
