@@ -33,7 +33,7 @@ BLOCKS = [
     ]),
     ("gate filter", [
         ("filter_body", "resistor body, 4kT/R added by hand"),
-        ("filter_heads", "resistor heads, simulated"),
+        ("filter_heads", "resistor heads, FAST switch and its inverters, simulated"),
     ]),
     ("bias cascode", [
         ("bias_cascode", "bias diode M5"),
@@ -388,21 +388,24 @@ def report(runs, command, folders, limits):
         "every noise generator of every device as a vector, at exactly 10 Hz and 1 kHz. Each device's contribution is "
         "summed in power into its block by its instance name. The drawn array is extracted and its devices are numbered "
         "anew, so there a device is sorted by its gate net instead (GLINE for an active source, GREF for a reference "
-        "source, VCAS for a cascode, a switch line for a switch). The same run repeats the split on the schematic array "
-        "with its estimated wiring, which is sorted by name.",
+        "source, VCAS for a cascode, a switch line for a switch). The other drawn leaves are extracted too, and their "
+        "devices are sorted by the leaf's instance. The same run repeats the split with every leaf on its schematic and "
+        "the array's estimated wiring, which is sorted by name.",
         "",
-        "The filter resistor's res_xhigh_po body is silent in .noise, so its 4kT/R is added through the transfer of a "
-        "1 A AC current across it, with R from a DC run at the corner and the kit's temperature coefficient applied, as in "
-        "the noise testbench. A run fails when the devices do not add up to the .noise total within 1%, when the blocks "
+        "The filter resistors' res_xhigh_po bodies are silent in .noise, so each resistor's 4kT/R is added through its own "
+        "transfer to OUT, which a 1 TOhm probe resistor across it gives in the same .noise run, with R from a DC run at "
+        "the corner and the kit's temperature coefficient applied, as in the noise testbench. The transfer of a 1 A AC "
+        "current across the whole filter gives the filter's pole. A run fails when the devices do not add up to the .noise total within 1%, when the blocks "
         "with the resistor's term miss the noise testbench's total within 3%, or when any contribution is negative or not "
         "finite. The kit's models leave out the resistor's temperature coefficient, so the deck places a noiseless "
-        "conductance across the filter that brings it to the corrected R, and the filter's pole in these runs belongs "
+        "conductance across each resistor that brings it to its corrected R, and the filter's pole in these runs belongs "
         "to that R.",
     ]
     lines += [
         "",
         f"The figures come from `{command}`, run folder `{', '.join(str(folder) for folder in folders)}`, at trim code "
-        f"{typical['trim_code']:.0f}. The blocks around the array are simulated from their schematics.",
+        f"{typical['trim_code']:.0f}. The gate filter, cascode bias and switch drivers are extracted with the "
+        "array, and the trim mirror is simulated from its schematic.",
         "",
         f"## Noise at tt, {kind} array",
         "",
@@ -463,8 +466,9 @@ def report(runs, command, folders, limits):
         f"mirror silent, the factor would still be {fix['capacitance_factor_silent']:.1f}, so their area is not the lever. "
         f"With C unchanged, R would have to grow {fix['resistance_factor']:.0f} times, because the resistor's term above "
         "the pole falls only as 1/sqrt(R). Note that the gate line's time constant grows with the capacitance, from "
-        f"{fix['tau_ms']:.0f} ms to {fix['capacitance_factor'] * fix['tau_ms']:.0f} ms, and the production trim's waits "
-        "must grow with it.",
+        f"{fix['tau_ms']:.0f} ms to {fix['capacitance_factor'] * fix['tau_ms']:.0f} ms. The production trim's waits "
+        "without FAST must grow with it. With FAST the gate line follows GREF in about 10 us, which would grow by the "
+        "same factor and still lie far inside the 1 ms that FAST is held.",
         "",
         f"The devices alone give {pa(fix['devices_pa'])} pA/rtHz at 10 Hz, {100 * fix['flicker_share']:.0f}% of their "
         "power flicker noise, which falls as 1/(W L) at a fixed W/L. The fold mirror and the reference cells give "

@@ -151,17 +151,17 @@ The plan was reviewed twice before design work by reviewers who had only the spe
      - A transmission gate across the filter resistor puts junctions on GLINE, and ngspice's gmin alone then moves GLINE 58 to 105 uV off GREF through the 180 MOhm. The transient benches refuse a start 20 uV off, and the real junction leakage at 85 C would shift full scale by about 0.13 LSB.
      - serious
      - The FAST switch is one W 0.42 um, L 0.15 um nfet_01v8 in an isolated p-well over deep n-well at VDD, its body on GREF, its gate driven to VDD or VSS from FAST through two minimum inverters, all inside gate_filter. Both junctions then sit at V(GLINE) - V(GREF).
-     - gline_offset row at every corner (gline_charge testbench, FAST low, codes 255 and 0): «OFFSET». The fast_power_up testbench holds power-up within 1 ms and the steps when FAST falls within 0.05 LSB at every corner: 0.288, 0.334 and 0.277 ms to power up at tt, ss_cold and ff_hot, 0.0086 LSB at most when FAST falls after power-up and 0.0079 LSB after a trim write (fast_power_up testbench, extracted leaves, note on fast settle).
+     - gline_offset row at every corner (gline_charge testbench, FAST low, codes 255 and 0): 0.011, 0.004 and 0.004 uV at tt, ss_cold and ff_hot against 20 uV (CI sign-off run). The fast_power_up testbench holds power-up within 1 ms and the steps when FAST falls within 0.05 LSB at every corner: 0.288, 0.334 and 0.277 ms to power up at tt, ss_cold and ff_hot, 0.0086 LSB at most when FAST falls after power-up and 0.0079 LSB after a trim write (fast_power_up testbench, extracted leaves, note on fast settle).
    * - DR-23
      - CI took about 30 minutes on 8 cores, 17 of them in the model's planted fault, which reran the 30-sample inl row on two cores. Four leaf configurations and their rows would push it far past that.
      - serious
      - The model's fault is aimed at the project row inl_nominal (INL at tt on the nominal model run, at most 1 LSB), which reads the model bench's run that the agreement row already makes. ``make test`` runs the macro's configuration on six cores beside the leaf configurations, which run one after another on two, and Magic's output goes to a log under ``build/layout``.
-     - CI time in the closing notes: «CI».
+     - ``.ci/run`` on a clean clone took 20.7 minutes and 107 CPU-minutes on 8 cores, with every leaf drawn. The macro's rows took 13 minutes and its three planted faults 4.7 minutes, the model's fault 58 s of them. The leaves took 20 minutes one after another on their two cores, 17 of them in the drawn mirror's configuration, whose trim_block runs take about 500 s each.
    * - DR-25
      - The noise bench added the filter's 4kT/R as one current across the whole chain of twelve resistors, although the resistors' own capacitance to the substrate makes the chain a distributed line at 1 kHz.
      - serious
      - A 1 TOhm probe resistor across each filter resistor makes .noise give that resistor's own transfer to OUT, and each resistor's 4kT/R is added through it with the kit's temperature coefficient applied to each resistor alone. The bench finds the resistors by their model in the configured gate filter, twelve on the schematic and 60 bars on the drawn filter, and orders them from GREF to GLINE.
-     - Noise rows, schematic and extracted, and the filter's own row (gate_filter configuration). A noise test checks the probes against nodal analysis of a three-segment chain whose last segment dominates. «NOISE»
+     - Noise rows, schematic and extracted, and the filter's own row (gate_filter configuration). A noise test checks the probes against nodal analysis of a three-segment chain whose last segment dominates. In the CI sign-off run the noise at 1 kHz is 1.83, 1.69 and 2.03 pA/rtHz at tt, ss_cold and ff_hot (filter, bias and drivers extracted with the array) and 1.87, 1.71 and 2.10 pA/rtHz on the schematics, 2.07 pA/rtHz at most with the filter drawn alone. The resistors' terms at 1 kHz grow by only 2% to 14% from the GREF end to the GLINE end, so the chain's own capacitance moves the total little at 1 kHz.
    * - DR-26
      - The schematic figures swapped only the array back to its schematic, so with every leaf drawn noise_1khz_schematic and carry_dnl would run on extracted leaves, still labelled schematic.
      - minor

@@ -151,6 +151,19 @@ def array_netlist(cells):
     raise PlotError(f"{cells} holds no dac_array")
 
 
+def netlist_label(cells):
+    """What a run's cells file simulates: 'extracted leaves' when every drawn leaf but the trim mirror is extracted
+    there, 'schematics' when none is, and the extracted ones by name otherwise."""
+    text = read_text(cells)
+    extracted = re.findall(r"^\*\s*(\w+),\s*extracted\b", text, flags=re.MULTILINE | re.IGNORECASE)
+    if not extracted:
+        array_netlist(cells)
+        return "schematics"
+    if set(extracted) == {"dac_array", "gate_filter", "bias_cascode", "switch_driver"}:
+        return "extracted leaves"
+    return "extracted " + ", ".join(sorted(extracted))
+
+
 def figure(title, rows=1):
     fig, axes = plt.subplots(rows, 1, figsize=SIZE_INCHES, dpi=DPI, sharex=True, squeeze=False)
     fig.suptitle(title, fontsize=10)

@@ -33,11 +33,11 @@ def plot(run, png, command):
     printed = common.printed(folder, "change_pct")
     if abs(change - printed) > TOLERANCE_PCT:
         raise common.PlotError(f"compliance.txt changes {change:.6f}% over the window, the testbench printed {printed:.6f}%")
-    netlist = common.array_netlist(folder / "cells.spice")
+    netlist = common.netlist_label(folder / "cells.spice")
     print(f"plot_compliance: {folder.name}, {voltage[0]:.2f} to {voltage[-1]:.2f} V, {middle:.4f} uA at {HOLD_V} V, change {printed:.4f}%")
 
     # Draw the current, then its change from the value at 0.9 V
-    title = f"Code-255 output current against OUT voltage, {common.conditions(folder)}, {netlist} array"
+    title = f"Code-255 output current against OUT voltage, {common.conditions(folder)}, {netlist}"
     fig, (upper, lower) = common.figure(title, rows=2)
     for axis in (upper, lower):
         axis.axvspan(*WINDOW_V, color="tab:green", alpha=0.15, linewidth=0)

@@ -45,14 +45,14 @@ def plot(run, png, command):
         iref = common.parameter(folder / "run.sp", "iref")
         full_scale = read_sweep(folder)
         conditions = common.conditions(folder)
-        netlist = common.array_netlist(folder / "cells.spice")
+        netlist = common.netlist_label(folder / "cells.spice")
         print(f"plot_full_scale: {folder.name}, IREF {iref * 1e6:.2f} uA, {full_scale[0]:.3f} to {full_scale[-1]:.3f} uA")
         sweeps.append((iref, full_scale, conditions, netlist))
     if len({(sweep[2], sweep[3]) for sweep in sweeps}) != 1:
-        raise common.PlotError(f"the trim runs in {run} differ in corner or array netlist")
+        raise common.PlotError(f"the trim runs in {run} differ in corner or netlist")
 
     # Draw the band, then one line per reference
-    title = f"Full scale at code 255 against trim code, OUT at 0.9 V, {conditions}, {netlist} array"
+    title = f"Full scale at code 255 against trim code, OUT at 0.9 V, {conditions}, {netlist}"
     fig, (axis,) = common.figure(title)
     axis.axhspan(low, high, color="0.5", alpha=0.25, linewidth=0, label=f"limits {low:.2f} to {high:.2f} uA")
     axis.axhline(target, color="0.2", linewidth=1.0, linestyle="--", label=f"target {target:.2f} uA")

@@ -39,11 +39,11 @@ def plot(run, png, command):
     crossing_us = after_us[last] + fraction * (after_us[last + 1] - after_us[last])
     if abs(crossing_us - settled_us) > TOLERANCE_US:
         raise common.PlotError(f"step.txt settles {crossing_us:.3f} us after the edge, the testbench printed {settled_us:.3f} us")
-    netlist = common.array_netlist(folder / "cells.spice")
+    netlist = common.netlist_label(folder / "cells.spice")
     print(f"plot_step: {folder.name}, final value {full_scale * 1e6:.4f} uA, settled {settled_us:.3f} us after the edge")
 
     # Draw the current, then its error against the band
-    title = f"Code 0 to 255 step into the amplifier's load, {common.conditions(folder)}, {netlist} array"
+    title = f"Code 0 to 255 step into the amplifier's load, {common.conditions(folder)}, {netlist}"
     fig, (upper, lower) = common.figure(title, rows=2)
     upper.plot(after_us, current * 1e6, color="tab:blue", linewidth=1.2, label="output current")
     upper.axhline(full_scale * 1e6, color="0.3", linestyle="--", linewidth=0.9, label=f"DC final value {full_scale * 1e6:.3f} uA")

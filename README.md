@@ -52,7 +52,7 @@ Each other leaf has a Magic script of its own under `layout/`, which shares a fe
 | Leaf | Drawn | Area | Row on the block alone |
 |---|---|---|---|
 | mirror_trim | 167 trim units as strips of 21 series gates under 21 shared poly columns, 0.69 um apart, the groups mirrored about the middle strip with two dummy strips at each end (every centroid offset 0.000 um), tap rows inside the stack for latch-up; the PMOS fold pairs common-centroid in the order P5 P1 P2 P5 P2 P1 P5, with the steering pairs and inverters beside them | 66,824 um² | trim step at most 1.5% (trim_block, the mirror alone) |
-| gate_filter | twelve 2035 um res_xhigh_po as 60 straight generator bars of 407 um in series (0.021 mm²), 39 MIM units of 30 x 30 um beside them (0.037 mm²), the FAST switch in a deep n-well whose p-well is tapped to GREF, and its two inverters | 62,662 um² | output noise at 1 kHz at most 4 pA/rtHz (noise, each extracted bar's 4kT/R through its own transfer) |
+| gate_filter | twelve 2035 um res_xhigh_po as 60 straight generator bars of 407 um in series (0.021 mm²), 39 MIM units of 30 x 30 um beside them (0.0351 mm² of capacitor on a 0.0374 mm² bottom plate, 1% over the MIM's budget of 0.037 mm², open in `signoff/pending`), the FAST switch in a deep n-well whose p-well is tapped to GREF, and its two inverters | 62,662 um² | output noise at 1 kHz at most 4 pA/rtHz (noise, each extracted bar's 4kT/R through its own transfer) |
 | bias_cascode | M5's three W 3.30 um segments stacked under its 30 x 30 um MIM | 1,032 um² | compliance at most 0.5% (the macro with the array on its schematic) |
 | switch_driver | four columns, each a PMOS over its NMOS | 60 um² | settling of the 0-to-255 step within 3 us |
 
@@ -62,43 +62,46 @@ Magic's extraction counts the MIM's metal4 top plates over the metal3 bottom pla
 
 ## Results
 
-Every figure below comes from `signoff run signoff/meanta.toml` in `.ci/run` on a clean clone of this design, except where a row names another run. The drawn current array is simulated as its extracted netlist with wiring capacitance (extracted), and the other blocks as their xschem netlists with junction areas (schematic). The specification takes two rows from the schematic array: their benches put the schematic array and its estimated wire loads in place of the extracted one. Note that signoff labels every row "met on the schematic" and writes `schematic` in its `spec/values.csv`, although each run's cells file holds the extracted array; the Array column gives the netlist that each bench ran. Worst means the worst of the corners tt, ss_cold (ss, 1.62 V, -20 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C), or of 30 fixed-seed mismatch samples at tt where a row says so. The model rows come from the behavioural model fed with block runs of the extracted array and the trim mirror (model).
+Every figure below comes from `signoff run signoff/meanta.toml` in one `.ci/run` on a clean clone of this design, except where a row names another run. In that configuration the drawn current array, gate filter, cascode bias and switch drivers are simulated as their extracted netlists with wiring capacitance, and the trim mirror as its xschem netlist with junction areas (Netlist column: extracted). The specification takes two rows from the schematics: their benches put every drawn leaf back on its schematic, the array with its estimated wire loads (schematic). Note that signoff labels every row "met on the schematic" and writes `schematic` in its `spec/values.csv`, although each run's cells file holds the extracted leaves; the Netlist column gives what each bench ran. Worst means the worst of the corners tt, ss_cold (ss, 1.62 V, -20 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C), or of 30 fixed-seed mismatch samples at tt where a row says so. The model rows come from the behavioural model fed with block runs of the extracted array and the trim mirror's schematic (model).
 
-| Row of the specification | Limit | Worst | Where | Array | Bench |
+| Row of the specification | Limit | Worst | Where | Netlist | Bench |
 |---|---|---|---|---|---|
 | Main function, codes 0, 1, 2, 4 ... 64, 127, 128, 255 | 1 LSB | 0.021 LSB | ff_hot | extracted | codes |
 | Full scale after trim, code 255, OUT at 0.9 V, IREF 1.00 uA | 7.88 to 8.12 uA | 7.962 uA (trim code 12) | ss_cold | extracted | fullscale |
 | Full scale after trim, IREF 0.80 uA (project row) | 7.88 to 8.12 uA | 8.024 uA (trim code 29) | ff_hot | extracted | fullscale |
 | Full scale after trim, IREF 1.20 uA (project row) | 7.88 to 8.12 uA | 7.961 uA (trim code 1) | ss_cold | extracted | fullscale |
-| Output noise at 1 kHz, code 255 | 4 pA/rtHz | 2.07 pA/rtHz | ff_hot | extracted | noise |
+| Output noise at 1 kHz, code 255 | 4 pA/rtHz | 2.03 pA/rtHz | ff_hot | extracted | noise |
 | Output noise at 1 kHz, code 255 | 4 pA/rtHz | 2.10 pA/rtHz | ff_hot | schematic | noise |
-| Compliance, OUT 0.55 to 1.4 V | 0.5% | 0.020% | ff_hot | extracted | compliance |
-| Compliance, the array alone (`signoff/dac_array.toml`) | 0.5% | 0.014% | ff_hot | extracted | compliance |
-| Major-carry DNL, 30 samples | 0.8 LSB | 0.38 LSB | tt | schematic | carry |
-| Settling, 0 to 255, to 0.5 LSB of the DC value | 3 us | 1.54 us | ff_hot | extracted | settle |
+| Compliance, OUT 0.55 to 1.4 V | 0.5% | 0.014% | ff_hot | extracted | compliance |
+| Major-carry DNL, 30 samples | 0.8 LSB | 0.40 LSB | tt | schematic | carry |
+| Settling, 0 to 255, to 0.5 LSB of the DC value | 3 us | 1.56 us | ff_hot | extracted | settle |
 | Supply current at code 0, dump included | 24 uA | 13.0 uA | tt | extracted | supply |
 | Supply current at code 255 | 24 uA | 5.0 uA | tt | extracted | supply |
 | Trim span below and above the middle | 22% | 22.27% | ss_cold | extracted | trim |
 | Trim step | 1.5% | 1.439% | ff_hot | extracted | trim |
-| Trim step, 30 samples, trim mirror alone (project row) | 1.5% | 1.486% | tt | none | trim_block |
-| Trim span, 30 samples, trim mirror alone (project row) | 22% | 22.25% | tt | none | trim_block |
-| Trim reach, IREF 0.80 uA at code 31 and 1.20 uA at code 0, 30 samples (project rows) | 1% beyond 8.00 uA | 1.92% and 1.60% | tt | none | trim_block |
+| Trim step, 30 samples, trim mirror alone (project row) | 1.5% | 1.486% | tt | schematic mirror | trim_block |
+| Trim span, 30 samples, trim mirror alone (project row) | 22% | 22.25% | tt | schematic mirror | trim_block |
+| Trim reach, IREF 0.80 uA at code 31 and 1.20 uA at code 0, 30 samples (project rows) | 1% beyond 8.00 uA | 1.92% and 1.60% | tt | schematic mirror | trim_block |
 | Charge onto GLINE for a 0-to-255 step (project row) | 4 fC | 2.14 fC | ff_hot | extracted | gline_charge |
-| Endpoint INL, untrimmed (trim code 12, IREF 0.80 uA), 30 samples | 1 LSB | 0.257 LSB | tt | model | model |
-| Endpoint INL at the searched trim code (28 or 29), 30 samples | 1 LSB | 0.238 LSB | tt | model | model |
+| GLINE - GREF at the operating point, FAST low, codes 255 and 0 (project row) | 20 uV | 0.011 uV | tt | extracted | gline_charge |
+| Power-up to 0.5 LSB with FAST high (project row) | 1 ms | 0.334 ms | ss_cold | extracted | fast_power_up |
+| Step when FAST falls after power-up, and after a trim write (project rows) | 0.05 LSB | 0.0086 and 0.0079 LSB | ff_hot | extracted | fast_power_up |
+| Endpoint INL, untrimmed (trim code 12, IREF 0.80 uA), 30 samples | 1 LSB | 0.256 LSB | tt | model | model |
+| Endpoint INL at the searched trim code (28 or 29), 30 samples | 1 LSB | 0.237 LSB | tt | model | model |
+| Endpoint INL on the nominal model at tt (project row) | 1 LSB | 0.00015 LSB | tt | model | model |
 | Model against transistors, full scale at the searched trim code | 1% | 0.0093% | ss_cold | model, extracted | model |
-| Noise at 10 Hz (stretch) | 15 pA/rtHz | 88.2 pA/rtHz, unmet | ff_hot | extracted | noise |
+| Noise at 10 Hz (stretch) | 15 pA/rtHz | 87.0 pA/rtHz, unmet | ff_hot | extracted | noise |
 | DNL over all codes at the searched trim code (stretch), 30 samples | 0.5 LSB | 0.311 LSB | tt | model | model |
 
-The array's own configuration, `signoff/dac_array.toml`, ends SIGNOFF PASS: zero DRC errors in the kit's KLayout deck and in Magic, an LVS match with the dummies dropped, and the compliance row at every corner. The macro's configuration ends SIGNOFF PASS. Its three planted faults are caught: CODE2 and CODE3 swapped give 4.0 LSB on main_function_typical, GLINE's trunk drawn beside D7's without its shield puts 22 to 28 fC onto GLINE, and two bit-6 cells drawn on bit 5's switch lines, with the generator following so that DRC and LVS still pass, give 1.94 to 2.25 LSB of INL over the 30 samples.
+Each drawn leaf's configuration also ended SIGNOFF PASS in the same CI run, with zero DRC errors in the kit's KLayout deck and in Magic, an LVS match, and its own row: the array's compliance 0.014% at worst (`signoff/dac_array.toml`), the drawn mirror's trim step 1.439% (`signoff/mirror_trim.toml`, the mirror alone, extracted), the output noise at 1 kHz 2.07 pA/rtHz with the filter drawn (`signoff/gate_filter.toml`), the compliance 0.014% with the bias drawn (`signoff/bias_cascode.toml`) and the settling 1.33 us with the drivers drawn (`signoff/switch_driver.toml`), each the worst of the three corners. The macro's configuration ends SIGNOFF PASS. Its three planted faults are caught: CODE2 and CODE3 swapped give 4.0 LSB on main_function_typical, GLINE's trunk drawn beside D7's without its shield puts 22 to 28 fC onto GLINE, and two bit-6 cells drawn on bit 5's switch lines, with the generator following so that DRC and LVS still pass, give 2.0 LSB on inl_nominal.
 
-`.ci/run` on a clean clone took 1,806 s on 8 cores, of which the macro's sign-off took 12 minutes for its rows and 17 minutes for its three planted faults. The longest item is the model's fault, because signoff runs a fault on two cores and the inl row takes 30 samples at about 70 s each. The model bench's 33 runs take about 70 s of one core each, and the codes bench's three transients 285 s each (times from the files of each run in the CI run's folder).
+`.ci/run` on a clean clone took 20.7 minutes of wall time and 107 CPU-minutes on 8 cores. The macro's configuration took 12.9 minutes for its rows and 4.7 for its three planted faults on six cores, and the five leaf configurations took 20 minutes one after another on two, 17 of them in the drawn mirror's, whose trim_block testbench sets up 3,507 extracted segments in about 500 s a corner. In the macro's configuration the codes testbench takes about 280 s a corner, fast_power_up 135 to 167 s, settle 65 to 75 s, supply 68 s, fullscale 39 to 48 s a run, model 36 to 55 s a run, trim 33 to 46 s, gline_charge 26 to 27 s, noise 17 to 20 s, compliance 15 to 44 s and carry 9 to 16 s a sample (times from the files of each run in the CI run's folder).
 
-The model's untrimmed and trimmed INL differ by 0.006 to 0.019 LSB in every sample, because the array's currents are taken at each trim code's own reference current. Its full scale agrees with the whole macro's to 0.0005% at tt, 0.0093% at ss_cold and 0.0038% at ff_hot, in the nominal runs. In a mismatch sample the macro draws its array's mismatch apart from the array-alone run, so the bench's fs_error_pct there compares two different arrays and no row reads it.
+The model's untrimmed and trimmed INL differ by 0.006 to 0.019 LSB in every sample, because the array's currents are taken at each trim code's own reference current. Its full scale agrees with the whole macro's to 0.0005% at tt, 0.0093% at ss_cold and 0.0039% at ff_hot, in the nominal runs. In a mismatch sample the macro draws its array's mismatch apart from the array-alone run, so the bench's fs_error_pct there compares two different arrays and no row reads it.
 
-The noise bench adds the filter resistor's 4kT/R by an AC injection across it, because the kit's res_xhigh_po body is silent in .noise, and it applies the kit's temperature coefficient, which ngspice drops. At ff_hot that term is 1.35 pA/rtHz of the 2.07. The extracted figure is lower than the schematic one because the drawn array adds about 4 pF of wiring to the gate line, where the schematic estimate has 0.4 pF.
+The noise bench adds each filter resistor's 4kT/R through that resistor's own transfer to OUT, which a 1 TOhm probe across it gives in .noise, because the kit's res_xhigh_po body is silent in .noise, and it applies the kit's temperature coefficient, which ngspice drops. At ff_hot the filter's terms are 1.30 pA/rtHz of the 2.03, from 60 extracted bars. The extracted figure is lower than the schematic one because the drawn array adds about 4 pF of wiring to the gate line, where the schematic estimate has 0.4 pF, and Magic counts about 3.2 pF more on the drawn MIM (Drawn leaves).
 
-The 10 Hz noise is a stretch row of the specification, and it is missed: 88.2 pA/rtHz at ff_hot on the extracted array, 85.4 pA/rtHz of it from the filter resistor. 10 Hz lies close to the filter's pole, 8.2 Hz at tt and 12.1 Hz at ff_hot, so the filter passes most of the resistor's noise there. With R unchanged, meeting the row would take 7.9 times the gate line's capacitance at tt and 10.1 times at ff_hot (about 1.0 nF in place of 98 pF, 0.45 mm² more cap_mim_m3_1), and with C unchanged it would take 60 times the resistance. The gate line's time constant, and the trim waits with it, would grow by the same factor (record of the noise split by block, `make noise-split`).
+The 10 Hz noise is a stretch row of the specification, and it is missed: 87.0 pA/rtHz at ff_hot with the leaves extracted, 84.3 pA/rtHz of it from the filter resistors (CI run above). 10 Hz lies close to the filter's pole, 8.2 Hz at tt and 12.1 Hz at ff_hot, so the filter passes most of the resistor's noise there. With R unchanged, meeting the row would take 7.9 times the gate line's capacitance at tt and 10.1 times at ff_hot (about 1.0 nF in place of 98 pF, 0.45 mm² more cap_mim_m3_1), and with C unchanged it would take 60 times the resistance. The gate line's time constant would grow by the same factor; with FAST the trim waits would not (record of the noise split by block, `make noise-split`, run before the leaves were drawn).
 
 The corners were also crossed, outside CI, at ss with 1.62 V and 85 C, ff with 1.62 V and 85 C, ff with 1.98 V and -20 C, and with the passives against the transistors (ss_cold with low R and C, ff_hot with high R and C). Every row holds at every crossing, and the margins of the array's source and cascode stay positive (M4 keeps 36 mV at 85 C). The record of corner crossings has each figure with its command.
 

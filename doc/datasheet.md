@@ -50,40 +50,49 @@ Every figure below was taken with OUT loaded by the amplifier's input, modelled 
 
 ## Electrical characteristics
 
-Every figure in this table comes from `signoff run signoff/meanta.toml` (CI configuration), which ended SIGNOFF PASS and left its values in `build/signoff/meanta/spec/values.csv`. The one row marked dac_array belongs to `signoff run signoff/dac_array.toml`, which also ended SIGNOFF PASS (zero DRC errors, an LVS match of 1,722 devices and 22 ports) and left its values in `build/signoff/dac_array/spec/values.csv`. Min and Max are the least and greatest figure over tt, ss_cold and ff_hot, and Typ is the figure at tt. In the rows over 30 fixed-seed mismatch samples at tt, Min and Max are the least and greatest sample and Typ is their mean. A dash marks a corner that the row does not run. The limits are those of the specification (Binding rows, Stretch rows, and the trim range of the input mirror). The rows at IREF 0.80 and 1.20 uA, the trim reach and the charge onto GLINE are the project's own rows.
+Every figure in this table comes from `signoff run signoff/meanta.toml` in one `.ci/run` on a clean clone (CI configuration), which ended SIGNOFF PASS and left its values in `build/signoff/meanta/spec/values.csv`. The rows marked with a leaf's name belong to that leaf's own configuration, `signoff run signoff/LEAF.toml`, in the same CI run, and each of those ended SIGNOFF PASS with zero DRC errors and an LVS match. Min and Max are the least and greatest figure over tt, ss_cold and ff_hot, and Typ is the figure at tt. In the rows over 30 fixed-seed mismatch samples at tt, Min and Max are the least and greatest sample and Typ is their mean. A dash marks a corner that the row does not run. The limits are those of the specification (Binding rows, Stretch rows, and the trim range of the input mirror). The rows at IREF 0.80 and 1.20 uA, the trim reach, the charge onto GLINE, the offset of GLINE and the fast-settle rows are the project's own rows.
 
-The Netlist column gives what each testbench simulated. Extracted array means the drawn array extracted from its layout with its wiring capacitance and the other blocks as xschem schematics. Schematic array means the array's schematic with its estimated wire loads in place of the extracted one, and schematic trim mirror means the trim mirror alone. Model means the Verilog-A model (`model/meanta.va`) fed with block runs of the trim mirror (schematic) and the array (extracted) at the same corner or sample (model testbench, `benches/model.py`), at IREF 0.80 uA so that trim changes the unit current by a quarter. Note that the sign-off tool writes `schematic` as the netlist of every row in values.csv and prints "met on the schematic". That label is a known fault of the tool (listed in `signoff/pending`), and the column below gives the real netlist.
+The Netlist column gives what each testbench simulated. Extracted leaves means the drawn array, gate filter, cascode bias and switch drivers extracted from their layouts with their wiring capacitance, and the trim mirror as its xschem schematic. Schematics means every leaf on its schematic, the array with its estimated wire loads. Schematic trim mirror means the trim mirror alone, and drawn trim mirror the same testbench on the mirror extracted. Model means the Verilog-A model (`model/meanta.va`) fed with block runs of the trim mirror (schematic) and the array (extracted) at the same corner or sample (model testbench, `benches/model.py`), at IREF 0.80 uA so that trim changes the unit current by a quarter. Note that the sign-off tool writes `schematic` as the netlist of every row of the macro's values.csv and prints "met on the schematic". That label is a known fault of the tool (listed in `signoff/pending`), and the column below gives the real netlist.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Netlist | Run |
 |---|---|---|---|---|---|---|---|---|
-| Full scale after trim | code 255, OUT at 0.9 V, IREF 1.00 uA | 7.962 | 7.969 | 7.974 | uA | 7.88 to 8.12 | extracted array | meanta |
-| Full scale after trim | as above, IREF 0.80 uA | 8.009 | 8.018 | 8.024 | uA | 7.88 to 8.12 | extracted array | meanta |
-| Full scale after trim | as above, IREF 1.20 uA | 7.961 | 7.968 | 7.973 | uA | 7.88 to 8.12 | extracted array | meanta |
-| Code error, transient | codes 0, 1, 2, 4 ... 64, 127, 128, 255 stepped, worst against code x I(255) / 255 | 0.017 | 0.021 | 0.021 | LSB | at most 1 | extracted array | meanta |
-| Endpoint INL, untrimmed | all codes, IREF 0.80 uA, trim code 12, 30 samples at tt | 0.074 | 0.143 | 0.257 | LSB | at most 1 | model | meanta |
-| Endpoint INL, trimmed | all codes, IREF 0.80 uA, searched trim code (28 in 5 samples, 29 in 25), 30 samples at tt | 0.068 | 0.131 | 0.238 | LSB | at most 1 | model | meanta |
+| Full scale after trim | code 255, OUT at 0.9 V, IREF 1.00 uA | 7.962 | 7.969 | 7.974 | uA | 7.88 to 8.12 | extracted leaves | meanta |
+| Full scale after trim | as above, IREF 0.80 uA | 8.009 | 8.018 | 8.024 | uA | 7.88 to 8.12 | extracted leaves | meanta |
+| Full scale after trim | as above, IREF 1.20 uA | 7.961 | 7.969 | 7.973 | uA | 7.88 to 8.12 | extracted leaves | meanta |
+| Code error, transient | codes 0, 1, 2, 4 ... 64, 127, 128, 255 stepped, worst against code x I(255) / 255 | 0.017 | 0.020 | 0.021 | LSB | at most 1 | extracted leaves | meanta |
+| Endpoint INL, untrimmed | all codes, IREF 0.80 uA, trim code 12, 30 samples at tt | 0.074 | 0.143 | 0.256 | LSB | at most 1 | model | meanta |
+| Endpoint INL, trimmed | all codes, IREF 0.80 uA, searched trim code (28 in 5 samples, 29 in 25), 30 samples at tt | 0.068 | 0.131 | 0.237 | LSB | at most 1 | model | meanta |
+| Endpoint INL, nominal | as above, nominal devices at tt | – | 0.00015 | – | LSB | at most 1 | model | meanta |
 | DNL, every code (stretch) | trimmed, 30 samples at tt | 0.078 | 0.176 | 0.311 | LSB | at most 0.5 | model | meanta |
-| Major-carry DNL | codes 127 to 128, 30 samples at tt | 0.001 | 0.149 | 0.375 | LSB | at most 0.8 | schematic array | meanta |
-| Model against transistors | full scale at the searched trim code, IREF 0.80 uA | 0.0005 | 0.0005 | 0.0093 | % | at most 1 | model and extracted array | meanta |
-| Output noise at 1 kHz | code 255, OUT at 0.9 V | 1.70 | 1.85 | 2.07 | pA/rtHz | at most 4 | extracted array | meanta |
-| Output noise at 1 kHz | as above | 1.71 | 1.87 | 2.10 | pA/rtHz | at most 4 | schematic array | meanta |
-| Output noise at 10 Hz (stretch) | as above | 70.2 | 81.8 | 88.2 | pA/rtHz | at most 15 | extracted array | meanta |
-| Compliance | code 255, OUT 0.55 to 1.4 V, change in % of the value at 0.9 V | 0.0065 | 0.0097 | 0.0198 | % | at most 0.5 | extracted array | meanta |
-| Compliance, array alone | as above, the drawn array with its cascode bias | 0.0065 | 0.0097 | 0.0137 | % | at most 0.5 | extracted array | dac_array |
-| Settling | code 0 to 255 into the amplifier's load, to 0.5 LSB | 1.39 | 1.44 | 1.54 | us | at most 3 | extracted array | meanta |
-| Supply current, code 0 | dump path included, tt only | – | 13.0 | – | uA | at most 24 | extracted array | meanta |
-| Supply current, code 255 | tt only | – | 5.0 | – | uA | at most 24 | extracted array | meanta |
-| Trim span below the middle code | code 255 | 22.29 | 22.30 | 22.30 | % | at least 22 | extracted array | meanta |
-| Trim span above the middle code | code 255 | 22.27 | 22.29 | 22.30 | % | at least 22 | extracted array | meanta |
-| Largest trim step | code 255, in % of the middle | 1.438 | 1.438 | 1.439 | % | at most 1.5 | extracted array | meanta |
+| Major-carry DNL | codes 127 to 128, 30 samples at tt | 0.020 | 0.158 | 0.396 | LSB | at most 0.8 | schematics | meanta |
+| Model against transistors | full scale at the searched trim code, IREF 0.80 uA | 0.0005 | 0.0005 | 0.0093 | % | at most 1 | model and extracted leaves | meanta |
+| Output noise at 1 kHz | code 255, OUT at 0.9 V, FAST low | 1.69 | 1.83 | 2.03 | pA/rtHz | at most 4 | extracted leaves | meanta |
+| Output noise at 1 kHz | as above | 1.71 | 1.87 | 2.10 | pA/rtHz | at most 4 | schematics | meanta |
+| Output noise at 1 kHz | as above, the filter drawn, the other leaves on their schematics | 1.70 | 1.85 | 2.07 | pA/rtHz | at most 4 | drawn gate filter | gate_filter |
+| Output noise at 10 Hz (stretch) | as above | 68.4 | 80.1 | 87.0 | pA/rtHz | at most 15 | extracted leaves | meanta |
+| Compliance | code 255, OUT 0.55 to 1.4 V, change in % of the value at 0.9 V | 0.0069 | 0.0101 | 0.0136 | % | at most 0.5 | extracted leaves | meanta |
+| Compliance, array alone | as above, the drawn array with its cascode bias | 0.0069 | 0.0101 | 0.0136 | % | at most 0.5 | drawn array | dac_array |
+| Compliance, bias drawn | as above, the array on its schematic | 0.0069 | 0.0101 | 0.0136 | % | at most 0.5 | drawn cascode bias | bias_cascode |
+| Settling | code 0 to 255 into the amplifier's load, to 0.5 LSB | 1.39 | 1.44 | 1.56 | us | at most 3 | extracted leaves | meanta |
+| Settling, drivers drawn | as above, the other leaves on their schematics | 1.29 | 1.32 | 1.33 | us | at most 3 | drawn switch drivers | switch_driver |
+| Supply current, code 0 | dump path included, tt only | – | 13.0 | – | uA | at most 24 | extracted leaves | meanta |
+| Supply current, code 255 | tt only | – | 5.0 | – | uA | at most 24 | extracted leaves | meanta |
+| Trim span below the middle code | code 255 | 22.29 | 22.30 | 22.30 | % | at least 22 | extracted leaves | meanta |
+| Trim span above the middle code | code 255 | 22.27 | 22.29 | 22.30 | % | at least 22 | extracted leaves | meanta |
+| Largest trim step | code 255, in % of the middle | 1.438 | 1.438 | 1.439 | % | at most 1.5 | extracted leaves | meanta |
+| Largest trim step | trim mirror alone | 1.438 | 1.439 | 1.439 | % | at most 1.5 | drawn trim mirror | mirror_trim |
 | Largest trim step | trim mirror alone, 30 samples at tt | 1.440 | 1.452 | 1.486 | % | at most 1.5 | schematic trim mirror | meanta |
 | Trim span below the middle code | trim mirror alone, 30 samples at tt | 22.27 | 22.30 | 22.33 | % | at least 22 | schematic trim mirror | meanta |
 | Trim span above the middle code | trim mirror alone, 30 samples at tt | 22.25 | 22.29 | 22.35 | % | at least 22 | schematic trim mirror | meanta |
 | Trim reach up | I_t past 1.0039 uA at IREF 0.80 uA, trim code 31, 30 samples at tt | 1.92 | 2.61 | 3.26 | % | at least 1 | schematic trim mirror | meanta |
 | Trim reach down | I_t below 1.0039 uA at IREF 1.20 uA, trim code 0, 30 samples at tt | 1.60 | 2.22 | 2.85 | % | at least 1 | schematic trim mirror | meanta |
-| Charge onto GLINE | code 0 to 255 step | 1.96 | 2.04 | 2.14 | fC | at most 4 | extracted array | meanta |
+| Charge onto GLINE | code 0 to 255 step | 1.96 | 2.04 | 2.14 | fC | at most 4 | extracted leaves | meanta |
+| GLINE - GREF | operating point, FAST low, codes 255 and 0 | 0.004 | 0.011 | 0.011 | uV | at most 20 | extracted leaves | meanta |
+| Power-up to 0.5 LSB | VDD and IREF from zero, FAST high | 0.277 | 0.288 | 0.334 | ms | at most 1 | extracted leaves | meanta |
+| Step when FAST falls | 1 ms after power-up | 0.0044 | 0.0064 | 0.0086 | LSB | at most 0.05 | extracted leaves | meanta |
+| Step when FAST falls | 0.3 ms after a trim write from code 12 to 28 | 0.0040 | 0.0048 | 0.0079 | LSB | at most 0.05 | extracted leaves | meanta |
 
-The full-scale search ended on trim code 12 at IREF 1.00 uA, 29 at 0.80 uA and 1 at 1.20 uA, at every corner. The model testbench found trim code 29 at every corner and gave 8.0175, 8.0094 and 8.0238 uA of full scale at tt, ss_cold and ff_hot, against 8.0175, 8.0086 and 8.0241 uA from the whole macro at the same code. Every binding row is met. Of the stretch rows of the specification (Stretch rows), the DNL over every code is met, and the noise at 10 Hz is not.
+The full-scale search ended on trim code 12 at IREF 1.00 uA, 29 at 0.80 uA and 1 at 1.20 uA, at every corner. The model testbench found trim code 29 at every corner and gave 8.0175, 8.0094 and 8.0238 uA of full scale at tt, ss_cold and ff_hot, against 8.0175, 8.0086 and 8.0242 uA from the whole macro at the same code. Every binding row is met. Of the stretch rows of the specification (Stretch rows), the DNL over every code is met, and the noise at 10 Hz is not.
 
 ## Fast settle
 
@@ -158,7 +167,7 @@ The trim mirror alone was simulated on its schematic over 300 fixed-seed mismatc
 
 ## Noise at 10 Hz
 
-The 10 Hz row is a stretch row of the specification (Stretch rows), at most 15 pA/rtHz, and the macro does not meet it. The sign-off run gives 70.2 to 88.2 pA/rtHz over the corners (Electrical characteristics). The gate-line filter's pole lies at 8.2 Hz at tt and 12 Hz at ff_hot, so it does not attenuate at 10 Hz, and the filter resistor's own 4kT/R dominates there.
+The 10 Hz row is a stretch row of the specification (Stretch rows), at most 15 pA/rtHz, and the macro does not meet it. The sign-off run gives 68.4 to 87.0 pA/rtHz over the corners with the leaves extracted (Electrical characteristics), 84.3 pA/rtHz of the 87.0 at ff_hot from the filter resistors. The gate-line filter's pole lies at 8.2 Hz at tt and 12 Hz at ff_hot, so it does not attenuate at 10 Hz, and the filter resistor's own 4kT/R dominates there.
 
 | Block at tt, extracted array | 10 Hz (pA/rtHz) | Share of the power |
 |---|---|---|
@@ -176,38 +185,38 @@ The 10 Hz row is a stretch row of the specification (Stretch rows), at most 15 p
 | ff_hot | extracted | 88.2 | 85.4 |
 | ff_hot | schematic | 89.7 | 86.9 |
 
-These figures come from the noise_split testbench, `signoff sim build/noisesplit.toml noise_split --corner tt,ff_hot --samples 0 --out build/signoff/noisesplit-record -j 2` (`make noise-split` writes that configuration and runs it), at trim code 12 with OUT held at 0.9 V. It sums every device's .noise generators into its block and adds the filter resistor's 4kT/R through its transfer to OUT, because the kit's res_xhigh_po body is silent in .noise.
+The two tables above come from the noise_split testbench, run before the filter, bias and drivers were drawn and with the filter resistor's term taken across the whole chain, `signoff sim build/noisesplit.toml noise_split --corner tt,ff_hot --samples 0 --out build/signoff/noisesplit-record -j 2` (`make noise-split` writes that configuration and runs it), at trim code 12 with OUT held at 0.9 V. It sums every device's .noise generators into its block and adds the filter resistor's 4kT/R through its transfer to OUT, because the kit's res_xhigh_po body is silent in .noise.
 
 To meet 15 pA/rtHz, the filter's pole must move down. With R unchanged the gate line's capacitance must grow 7.9 times at tt (from about 108 pF to 850 pF, about 0.37 mm² more cap_mim_m3_1 at 2 fF/um²) and 10.1 times at ff_hot (to about 997 pF), so a filter that meets the row at every corner needs at least 0.45 mm² more MIM, about twice the macro's estimated area. Raising R instead would take 60 times the resistance, because the resistor's term above the pole falls only as 1/sqrt(R). Either way the gate line's time constant grows by the same factor, and so must the production trim's waits. Larger devices alone cannot meet the row, because the resistor gives 94% of the power.
 
 ## Area
 
-The drawn current array measures 406.4 um by 141.85 um, 57,648 um². This is the bounding box, implants included, of the GDS that Magic writes (dac_array.area_um2 = 57,647.84 in `signoff run signoff/dac_array.toml`), and KLayout reads the same box from `build/layout/dac_array.gds`. The array's extracted netlist holds 13.3 pF of wiring capacitance (dac_array.wiring_fF in the same run), 1.5 pF of it on OUT and 4.6 pF on GLINE, as read from the netlist of the macro's sign-off run. The trim mirror, the gate filter, the bias cascode and the switch drivers are not drawn yet, so the area of the whole macro is an estimate. It takes the footprints that the kit's Magic device generators give for the devices in the schematics under `cells/`.
+Every leaf is drawn. Each area below is the bounding box, implants included, of the GDS that Magic writes, as the leaf's own configuration reports it (`CELL.area_um2` in `signoff run signoff/CELL.toml`, CI run above). The part lines come from each layout script's printout in `make layout`. The leaves are not yet placed together, so the top-level wiring, rails and pins are not counted.
 
-| Part | Content | Footprint |
-|---|---|---|
-| Current array | drawn | 0.058 mm² |
-| Trim mirror, long devices | 167 trim units of 21 W 0.42 um, L 18.3 um segments, 3,507 segments of 18.88 by 1.30 um each | 0.086 mm² |
-| Trim mirror, PMOS fold | seven W 64 um, L 16 um devices of 16.9 by 65.0 um | 0.008 mm² |
-| Gate filter resistor | 12 res_xhigh_po of W 0.35 um, L 2035 um, as 20 um bars at 0.83 um pitch | 0.023 mm² |
-| Switches, inverters, switch drivers, bias diode | about 250 short devices and three W 3.04 um, L 18.3 um segments | under 0.002 mm² |
-| MIM of the gate filter and the bias | 40 cap_mim_m3_1 of 30 by 30 um, 0.041 mm², placed above the trim mirror | none added |
-| Whole macro | | about 0.18 mm² |
+| Leaf | Area | Parts | Budget |
+|---|---|---|---|
+| dac_array | 57,648 um² | 406.4 by 141.85 um, 13.3 pF of extracted wiring | about 0.06 mm² |
+| mirror_trim | 66,824 um² | 540.0 by 123.6 um: 167 unit strips and 4 dummies of 21 segments, the PMOS fold, steering pairs and inverters | 0.10 mm² |
+| gate_filter | 62,662 um² | 147.4 by 425.0 um: 60 res_xhigh_po bars of 407 um in a 0.0209 mm² ring; 39 cap_mim_m3_1 units of 30 by 30 um (0.0351 mm² of capacitor) on a bottom plate of 93.5 by 400.5 um, 0.0374 mm²; the FAST switch and its inverters | 0.025 mm² of resistor, 0.037 mm² of MIM |
+| bias_cascode | 1,032 um² | 31.9 by 32.4 um, M5's three segments under its 30 by 30 um MIM | 0.002 mm² |
+| switch_driver | 60 um² each, 480 um² for eight | 9.8 by 6.0 um | 0.002 mm² each |
+| Sum of the leaves | 188,646 um², about 0.19 mm² | | |
 
-The estimate holds no wiring for the trim mirror. At the drawn array's density, 40 um² for each long device with its wiring and dummies, the trim mirror would take 0.140 mm² and the macro about 0.23 mm².
+The MIM of the gate filter holds 0.0351 mm² of capacitor, within its budget, but its bottom plate, which takes the generator's spacing between the 39 units, spans 0.0374 mm², 1% over the 0.037 mm² budget. That figure is open in `signoff/pending`. The second release places the MIM over the trim mirror, where it adds no area.
 
 ## Plots
 
-Each plot is drawn by a script under `doc/`, which names the run that it read in the PNG's Comment text chunk. `make plots` writes `build/plots.toml`, which includes `signoff/meanta.toml` and adds two plot-only decks (compliance_curve, step_wave), and makes every plot but the linearity and the layout. The tt figures of these runs equal those of the sign-off run (1.85 pA/rtHz at 1 kHz, 0.0097% compliance, 1.44 us settling).
+Each plot is drawn by a script under `doc/`, which names the run that it read in the PNG's Comment text chunk. `make plots` writes `build/plots.toml`, which includes `signoff/meanta.toml` and adds two plot-only decks (compliance_curve, step_wave), and makes every plot but the linearity and the layout. The tt figures of these runs equal those of the CI sign-off run (1.83 pA/rtHz at 1 kHz, 0.0101% compliance, 1.44 us settling), and `linearity.png` reads that run's folder.
 
 | Plot | Shows | Script | Run | Netlist |
 |---|---|---|---|---|
-| `full_scale.png` | Full scale at code 255 against trim code, IREF 0.80, 1.00 and 1.20 uA, tt | `plot_full_scale.py` | `signoff sim build/plots.toml trim --corner tt --at iref=0.8u,1u,1.2u --out build/signoff/plots-full_scale -j 2` | extracted array |
-| `linearity.png` | Trimmed INL and DNL of every code over the 30 mismatch samples at tt | `plot_linearity.py` | `signoff run signoff/meanta.toml` (the sign-off run above) | model |
-| `noise.png` | Output noise spectrum at code 255, tt | `plot_noise.py` | `signoff sim build/plots.toml noise --corner tt --out build/signoff/plots-noise -j 2` | extracted and schematic array |
-| `compliance.png` | Code-255 current against OUT from 0 to 1.8 V, tt | `plot_compliance.py` | `signoff sim build/plots.toml compliance_curve --corner tt --out build/signoff/plots-compliance -j 2` | extracted array |
-| `step.png` | Code 0 to 255 step into the amplifier's load and its error against the 0.5 LSB band, tt | `plot_step.py` | `signoff sim build/plots.toml step_wave --corner tt --out build/signoff/plots-step -j 2` | extracted array |
+| `full_scale.png` | Full scale at code 255 against trim code, IREF 0.80, 1.00 and 1.20 uA, tt | `plot_full_scale.py` | `signoff sim build/plots.toml trim --corner tt --at iref=0.8u,1u,1.2u --out build/signoff/plots-full_scale -j 2` | extracted leaves |
+| `linearity.png` | Trimmed INL and DNL of every code over the 30 mismatch samples at tt | `plot_linearity.py` | `signoff run signoff/meanta.toml -j 6` in `make test` (the CI sign-off run above), with `LINEARITY_RUN_DIR` set to its folder | model |
+| `noise.png` | Output noise spectrum at code 255, tt | `plot_noise.py` | `signoff sim build/plots.toml noise --corner tt --out build/signoff/plots-noise -j 2` | extracted leaves and schematics |
+| `compliance.png` | Code-255 current against OUT from 0 to 1.8 V, tt | `plot_compliance.py` | `signoff sim build/plots.toml compliance_curve --corner tt --out build/signoff/plots-compliance -j 2` | extracted leaves |
+| `step.png` | Code 0 to 255 step into the amplifier's load and its error against the 0.5 LSB band, tt | `plot_step.py` | `signoff sim build/plots.toml step_wave --corner tt --out build/signoff/plots-step -j 2` | extracted leaves |
 | `layout.png` | The drawn current array | `plot_layout.py` | `make layout-plot`, from `build/layout/dac_array.gds` | layout |
+| `leaves.png` | The drawn trim mirror, gate filter, cascode bias and switch driver at one scale | `plot_layout.py` | `make layout-plot`, from each leaf's GDS under `build/layout/` | layout |
 
 ![Full scale against trim code](full_scale.png)
 
@@ -220,3 +229,5 @@ Each plot is drawn by a script under `doc/`, which names the run that it read in
 ![Code 0 to 255 step](step.png)
 
 ![Drawn current array](layout.png)
+
+![Drawn leaves at one scale: trim mirror, gate filter, cascode bias, switch driver](leaves.png)

@@ -6,36 +6,36 @@ At code 255 the 255 active sources of the array take their gate voltage from GLI
 
 ## How the split is made
 
-The noise_split testbench runs ngspice's .noise with a summary point (its pts_per_summary argument), which keeps every noise generator of every device as a vector, at exactly 10 Hz and 1 kHz. Each device's contribution is summed in power into its block by its instance name. The drawn array is extracted and its devices are numbered anew, so there a device is sorted by its gate net instead (GLINE for an active source, GREF for a reference source, VCAS for a cascode, a switch line for a switch). The same run repeats the split on the schematic array with its estimated wiring, which is sorted by name.
+The noise_split testbench runs ngspice's .noise with a summary point (its pts_per_summary argument), which keeps every noise generator of every device as a vector, at exactly 10 Hz and 1 kHz. Each device's contribution is summed in power into its block by its instance name. The drawn array is extracted and its devices are numbered anew, so there a device is sorted by its gate net instead (GLINE for an active source, GREF for a reference source, VCAS for a cascode, a switch line for a switch). The other drawn leaves are extracted too, and their devices are sorted by the leaf's instance. The same run repeats the split with every leaf on its schematic and the array's estimated wiring, which is sorted by name.
 
-The filter resistor's res_xhigh_po body is silent in .noise, so its 4kT/R is added through the transfer of a 1 A AC current across it, with R from a DC run at the corner and the kit's temperature coefficient applied, as in the noise testbench. A run fails when the devices do not add up to the .noise total within 1%, when the blocks with the resistor's term miss the noise testbench's total within 3%, or when any contribution is negative or not finite. The kit's models leave out the resistor's temperature coefficient, so the deck places a noiseless conductance across the filter that brings it to the corrected R, and the filter's pole in these runs belongs to that R.
+The filter resistors' res_xhigh_po bodies are silent in .noise, so each resistor's 4kT/R is added through its own transfer to OUT, which a 1 TOhm probe resistor across it gives in the same .noise run, with R from a DC run at the corner and the kit's temperature coefficient applied, as in the noise testbench. The transfer of a 1 A AC current across the whole filter gives the filter's pole. A run fails when the devices do not add up to the .noise total within 1%, when the blocks with the resistor's term miss the noise testbench's total within 3%, or when any contribution is negative or not finite. The kit's models leave out the resistor's temperature coefficient, so the deck places a noiseless conductance across each resistor that brings it to its corrected R, and the filter's pole in these runs belongs to that R.
 
-The figures come from `signoff sim build/noisesplit.toml noise_split --corner tt,ff_hot --samples 0 --out build/signoff/noisesplit-record -j 2`, run folder `build/signoff/noisesplit-record`, at trim code 12. The blocks around the array are simulated from their schematics.
+The figures come from `signoff sim build/noisesplit.toml noise_split --corner tt,ff_hot --samples 0 --out build/signoff/noisesplit-record -j 2`, run folder `build/signoff/noisesplit-record`, at trim code 12. The gate filter, cascode bias and switch drivers are extracted with the array, and the trim mirror is simulated from its schematic.
 
 ## Noise at tt, extracted array
 
 | Block | Part | 10 Hz (pA/rtHz) | Share | Flicker part | 1 kHz (pA/rtHz) | Share |
 |---|---|---|---|---|---|---|
-| trim mirror | all | 14 | 2.9% | 94% | 0.144 | 0.6% |
-| | reference input diode (66 units) | 2.29 | < 0.1% | 69% | 0.0519 | < 0.1% |
-| | base branch and selected trim branches | 2.29 | < 0.1% | 69% | 0.0526 | < 0.1% |
-| | fold mirror (P1, P2, P5) | 13.5 | 2.7% | 95% | 0.123 | 0.4% |
-| | fold cascodes and their bias | 1.97 | < 0.1% | 100% | < 0.01 | < 0.1% |
+| trim mirror | all | 13.7 | 2.9% | 94% | 0.163 | 0.8% |
+| | reference input diode (66 units) | 2.24 | < 0.1% | 69% | 0.059 | 0.1% |
+| | base branch and selected trim branches | 2.24 | < 0.1% | 69% | 0.0598 | 0.1% |
+| | fold mirror (P1, P2, P5) | 13.2 | 2.7% | 95% | 0.14 | 0.6% |
+| | fold cascodes and their bias | 1.93 | < 0.1% | 100% | < 0.01 | < 0.1% |
 | | steering switches, cleared branches, trim inverters | < 0.01 | < 0.1% | 89% | < 0.01 | < 0.1% |
-| gate filter | all | 79.4 | 94.4% | 0% | 1.03 | 30.9% |
-| | resistor body, 4kT/R added by hand | 79.4 | 94.4% | 0% | 1.03 | 30.9% |
-| | resistor heads, simulated | 0.306 | < 0.1% | 0% | < 0.01 | < 0.1% |
-| bias cascode | all | 0.396 | < 0.1% | 99% | 0.0863 | 0.2% |
-| | bias diode M5 | 0.396 | < 0.1% | 99% | 0.0863 | 0.2% |
-| current array | all | 13.4 | 2.7% | 97% | 1.53 | 68.3% |
-| | active unit sources M2 | 6.89 | 0.7% | 97% | 1.53 | 68.3% |
-| | reference cell sources | 11.5 | 2.0% | 97% | 0.0337 | < 0.1% |
-| | cascodes M4, active and reference | 0.0794 | < 0.1% | 99% | 0.0152 | < 0.1% |
+| gate filter | all | 77.8 | 94.4% | 0% | 1 | 30.1% |
+| | resistor body, 4kT/R added by hand | 77.8 | 94.4% | 0% | 1 | 30.1% |
+| | resistor heads, FAST switch and its inverters, simulated | 0.67 | < 0.1% | 0% | < 0.01 | < 0.1% |
+| bias cascode | all | 0.457 | < 0.1% | 99% | 0.0992 | 0.3% |
+| | bias diode M5 | 0.457 | < 0.1% | 99% | 0.0992 | 0.3% |
+| current array | all | 13.1 | 2.7% | 97% | 1.52 | 68.9% |
+| | active unit sources M2 | 6.83 | 0.7% | 97% | 1.52 | 68.8% |
+| | reference cell sources | 11.2 | 2.0% | 97% | 0.0325 | < 0.1% |
+| | cascodes M4, active and reference | 0.106 | < 0.1% | 99% | 0.0199 | < 0.1% |
 | | switch pairs, active and reference | < 0.01 | < 0.1% | 99% | < 0.01 | < 0.1% |
 | anything else | all | < 0.01 | < 0.1% | 0% | < 0.01 | < 0.1% |
 | | switch drivers | < 0.01 | < 0.1% | 0% | < 0.01 | < 0.1% |
 | | testbench sources and the rest | < 0.01 | < 0.1% | 0% | < 0.01 | < 0.1% |
-| total | | 81.8 | 100% | 5% | 1.85 | 100% |
+| total | | 80.1 | 100% | 5% | 1.83 | 100% |
 
 Share is the share of the output noise power at that frequency, and the flicker part is the share of a part's power at 10 Hz that its devices' 1/f generators give.
 
@@ -43,9 +43,9 @@ Share is the share of the output noise power at that frequency, and the flicker 
 
 | Corner | Array | 10 Hz (pA/rtHz) | 1 kHz (pA/rtHz) | Filter resistor at 10 Hz (pA/rtHz) | Devices at 10 Hz (pA/rtHz) |
 |---|---|---|---|---|---|
-| tt | extracted | 81.8 | 1.85 | 79.4 | 19.4 |
-| tt | schematic | 83.6 | 1.87 | 81.3 | 19.8 |
-| ff_hot | extracted | 88.2 | 2.07 | 85.4 | 22 |
+| tt | extracted | 80.1 | 1.83 | 77.8 | 19 |
+| tt | schematic | 83.4 | 1.87 | 81 | 19.7 |
+| ff_hot | extracted | 87 | 2.03 | 84.3 | 21.7 |
 | ff_hot | schematic | 89.7 | 2.1 | 86.9 | 22.3 |
 
 The specification's stretch row allows at most 15 pA/rtHz at 10 Hz, which is missed in every run above, and its binding row at most 4 pA/rtHz at 1 kHz, which is met in every run above. The devices column is the .noise total without the resistor's term. The schematic array reads higher at 10 Hz because its estimated wiring puts less capacitance on the gate line than the drawn array has.
@@ -54,17 +54,17 @@ The specification's stretch row allows at most 15 pA/rtHz at 10 Hz, which is mis
 
 | Device (schematic array) | Part | pA/rtHz |
 |---|---|---|
-| xtrim.xp1 | fold mirror (P1, P2, P5) | 9.74 |
-| xtrim.xp2 | fold mirror (P1, P2, P5) | 9.74 |
-| xarr.xref_20.xm2c | reference cell sources | 1.75 |
-| xarr.xref_21.xm2c | reference cell sources | 1.75 |
+| xtrim.xp1 | fold mirror (P1, P2, P5) | 9.72 |
+| xtrim.xp2 | fold mirror (P1, P2, P5) | 9.72 |
+| xarr.xref_20.xm2c | reference cell sources | 1.73 |
+| xarr.xref_21.xm2c | reference cell sources | 1.73 |
 
 ## Meeting 15 pA/rtHz at 10 Hz
 
-At tt the filter resistor gives 79.4 of the 81.8 pA/rtHz at 10 Hz (94.4% of the power), so no change of device area alone can meet the row. The resistor's term and the noise of the trim mirror, its fold and the reference cells (18.1 pA/rtHz without the resistor) reach OUT through the filter's pole, which lies at 8.2 Hz. The pole is a single pole fitted to the resistor's transfer at 1 and 10 Hz, and it predicts the transfer at 1 kHz within 0.1%. Only the active sources, the cascodes, the switches and the bias cascode (6.9 pA/rtHz) bypass it.
+At tt the filter resistor gives 77.8 of the 80.1 pA/rtHz at 10 Hz (94.4% of the power), so no change of device area alone can meet the row. The resistor's term and the noise of the trim mirror, its fold and the reference cells (17.7 pA/rtHz without the resistor) reach OUT through the filter's pole, which lies at 8 Hz. The pole is a single pole fitted to the resistor's transfer at 1 and 10 Hz, and it predicts the transfer at 1 kHz within 0.1%. Only the active sources, the cascodes, the switches and the bias cascode (6.85 pA/rtHz) bypass it.
 
-To meet the row, you must move the pole down. With R unchanged the gate line's capacitance must grow 7.9 times, from about 108 pF to 850 pF, which is about 0.37 mm² more cap_mim_m3_1 at 2 fF/µm². The lower pole quiets the fold and the reference cells too. Were they and the trim mirror silent, the factor would still be 7.7, so their area is not the lever. With C unchanged, R would have to grow 60 times, because the resistor's term above the pole falls only as 1/sqrt(R). Note that the gate line's time constant grows with the capacitance, from 19 ms to 152 ms, and the production trim's waits must grow with it.
+To meet the row, you must move the pole down. With R unchanged the gate line's capacitance must grow 7.6 times, from about 111 pF to 847 pF, which is about 0.37 mm² more cap_mim_m3_1 at 2 fF/µm². The lower pole quiets the fold and the reference cells too. Were they and the trim mirror silent, the factor would still be 7.4, so their area is not the lever. With C unchanged, R would have to grow 56 times, because the resistor's term above the pole falls only as 1/sqrt(R). Note that the gate line's time constant grows with the capacitance, from 20 ms to 152 ms. The production trim's waits without FAST must grow with it. With FAST the gate line follows GREF in about 10 us, which would grow by the same factor and still lie far inside the 1 ms that FAST is held.
 
-The devices alone give 19.4 pA/rtHz at 10 Hz, 95% of their power flicker noise, which falls as 1/(W L) at a fixed W/L. The fold mirror and the reference cells give 83% of that power. With a silent resistor, the devices would meet the row if the fold mirror and the reference cells grew their gate area 2.0 times. The active sources' 6.89 pA/rtHz bypass the filter and take 21.1% of the row's power under any filter.
+The devices alone give 19 pA/rtHz at 10 Hz, 95% of their power flicker noise, which falls as 1/(W L) at a fixed W/L. The fold mirror and the reference cells give 83% of that power. With a silent resistor, the devices would meet the row if the fold mirror and the reference cells grew their gate area 1.9 times. The active sources' 6.83 pA/rtHz bypass the filter and take 20.7% of the row's power under any filter.
 
-At ff_hot the filter resistor gives 85.4 pA/rtHz at 10 Hz and the pole lies at 12 Hz, so the capacitance must grow 10.1 times there, to about 997 pF at that corner's capacitance. A filter that meets the row at every corner run here must take the factor of ff_hot, 10.1.
+At ff_hot the filter resistor gives 84.3 pA/rtHz at 10 Hz and the pole lies at 12 Hz, so the capacitance must grow 9.8 times there, to about 1001 pF at that corner's capacitance. A filter that meets the row at every corner run here must take the factor of ff_hot, 9.8.
