@@ -16,7 +16,7 @@ Meanta is an 8-bit current-sinking DAC hard macro on SKY130. It cancels ambient 
 
 The 1 uA from the host enters an NMOS input diode of 66 units. Each unit is 21 segments of W 0.42 um, L 18.3 um in series (the leaf `trim_unit`), for about 0.2% matching. The diode's copies, a base branch of 54 units and binary branches of 1, 2, 4, 8 and 16 units, sum to I_t = IREF (54 + k) / 66 for trim code k. Each copy sits behind an identical steering pair, so a cleared bit sends its current to VDD and every branch node stays put. A cascoded PMOS mirror of W 64 um, L 16 um devices folds I_t into the reference, 32 unit cells placed in the array, and sources 1.5 I_t into the bias diode. The fold devices are that large because their mismatch, not the trim units', decides whether a part with a reference 20% off can still be trimmed.
 
-The array cell is a unit source M2 (three W 0.42 um, L 18.3 um segments in series, because the kit's models stop at L 20.2 um), a cascode M4 and an NMOS switch pair that steers 31.4 nA to OUT or to VDD. The cascode gate comes from the high-swing bias diode M5, sized just below a quarter of the W/L of the 32-cell reference and fed 1.5 times its current. M5 is 1/4.07 of the reference's W/L, which shares the stack so that M2 keeps 80 mV or more above its saturation voltage and M4 57 mV or more at every corner and crossing (headroom testbench, schematic), and the cell's output resistance approaches gm ro^2 down to 0.55 V at OUT. A 180 MOhm res_xhigh_po and 70 pF of MIM filter the gate line (corner near 9 Hz by hand calculation), which sets the output noise at 1 kHz. While FAST is high, a minimum nfet_01v8 across the filter resistor lets GLINE follow GREF through the reference's own 1/gm in about 10 us, so the macro settles after power-up and after a trim write in about a millisecond rather than in 13 to 27 ms time constants. The switch sits in an isolated p-well over deep n-well at VDD with its body on GREF, so both of its junctions see V(GLINE) - V(GREF), about 0 V, and no leakage reaches GLINE when it is off. The switch drivers skew their last stages so that the complementary gates cross high and one switch of a pair always conducts.
+The array cell is a unit source M2 (three W 0.42 um, L 18.3 um segments in series, because the kit's models stop at L 20.2 um), a cascode M4 and an NMOS switch pair that steers 31.4 nA to OUT or to VDD. The cascode gate comes from the high-swing bias diode M5, sized just below a quarter of the W/L of the 32-cell reference and fed 1.5 times its current. M5 is 1/4.07 of the reference's W/L, which shares the stack so that M2 keeps 79.9 mV or more above its saturation voltage and M4 57.4 mV or more at every corner and crossing (headroom testbench, schematic), and the cell's output resistance approaches gm ro^2 down to 0.55 V at OUT. A 180 MOhm res_xhigh_po and 70 pF of MIM filter the gate line (corner near 9 Hz by hand calculation), which sets the output noise at 1 kHz. While FAST is high, a minimum nfet_01v8 across the filter resistor lets GLINE follow GREF through the reference's own 1/gm in about 10 us, so the macro settles after power-up and after a trim write in about a millisecond rather than in 13 to 27 ms time constants. The switch sits in an isolated p-well over deep n-well at VDD with its body on GREF, so both of its junctions see V(GLINE) - V(GREF), about 0 V, and no leakage reaches GLINE when it is off. The switch drivers skew their last stages so that the complementary gates cross high and one switch of a pair always conducts.
 
 The macro holds no logic. CODE and TRIM drive the transistor-level switch drivers and steering pairs directly, so no logic fault applies and none is planted. Nor does it hold a feedback amplifier or a self-biased block, because every bias derives from the current into IREF, so no stability or start-up row applies. The power-up transient starts from zero with VDD and IREF ramping together, and every node reaches its DC value (record of power-up and trim settling).
 
@@ -103,7 +103,7 @@ The noise bench adds each filter resistor's 4kT/R through that resistor's own tr
 
 The 10 Hz noise is a stretch row of the specification, and it is missed: 87.0 pA/rtHz at ff_hot with the leaves extracted, 84.3 pA/rtHz of it from the filter resistors (CI run above). 10 Hz lies close to the filter's pole, 8.2 Hz at tt and 12.1 Hz at ff_hot, so the filter passes most of the resistor's noise there. With R unchanged, meeting the row would take 7.9 times the gate line's capacitance at tt and 10.1 times at ff_hot (about 1.0 nF in place of 98 pF, 0.45 mm² more cap_mim_m3_1), and with C unchanged it would take 60 times the resistance. The gate line's time constant would grow by the same factor; with FAST the trim waits would not (record of the noise split by block, `make noise-split`, run before the leaves were drawn).
 
-The corners were also crossed, outside CI, at ss with 1.62 V and 85 C, ff with 1.62 V and 85 C, ff with 1.98 V and -20 C, and with the passives against the transistors (ss_cold with low R and C, ff_hot with high R and C). Every row holds at every crossing, and the margins of the array's source and cascode stay positive (M4 keeps 36 mV at 85 C). The record of corner crossings has each figure with its command.
+The corners were also crossed, outside CI, at ss with 1.62 V and 85 C, ff with 1.62 V and 85 C, ff with 1.98 V and -20 C, and with the passives against the transistors (ss_cold with low R and C, ff_hot with high R and C), with `make crossings` on the macro's configuration: the array, filter, bias and drivers extracted and the trim mirror on its schematic. Every binding row that it runs (trim step and span of the mirror alone, compliance, noise at 1 kHz, settling, supply current and full scale at the three references) holds at every crossing, all 33 runs passed, and the 10 Hz stretch row is missed at each, 88.8 pA/rtHz at worst at ff with -20 C. The array's source M2 keeps 79.9 mV or more above its saturation voltage and the cascode M4 57.4 mV or more at every corner and crossing (headroom testbench, schematic; least at ss_cold and at ff with 85 C). The record of corner crossings has each figure with its command. The fast-settle and gate-line rows are not crossed.
 
 ## Ports
 

@@ -32,66 +32,66 @@ A stretch row gates nothing.
 | trim_block_span_up | ff_cold | 22.3009 % | at least 22 | met on the schematic | schematic mirror_trim | `signoff sim crossings/meanta.toml trim_block --samples 0 --corner ff_cold --out build/signoff/crossings/trim_block/ff_cold -j 2` |
 | trim_block_span_up | ss_cold_low_rc | 22.2784 % | at least 22 | met on the schematic | schematic mirror_trim | `signoff sim crossings/meanta.toml trim_block --samples 0 --corner ss_cold_low_rc --out build/signoff/crossings/trim_block/ss_cold_low_rc -j 2` |
 | trim_block_span_up | ff_hot_high_rc | 22.3015 % | at least 22 | met on the schematic | schematic mirror_trim | `signoff sim crossings/meanta.toml trim_block --samples 0 --corner ff_hot_high_rc --out build/signoff/crossings/trim_block/ff_hot_high_rc -j 2` |
-| compliance | ss_hot | 0.00960143 % | at most 0.5 | met on the schematic | schematic bias_cascode, gate_filter, mirror_trim, switch_driver; extracted dac_array | `signoff sim crossings/meanta.toml compliance --corner ss_hot --out build/signoff/crossings/compliance/ss_hot -j 2` |
-| compliance | ff_hot_1v62 | 0.0103282 % | at most 0.5 | met on the schematic | schematic bias_cascode, gate_filter, mirror_trim, switch_driver; extracted dac_array | `signoff sim crossings/meanta.toml compliance --corner ff_hot_1v62 --out build/signoff/crossings/compliance/ff_hot_1v62 -j 2` |
-| compliance | ff_cold | 0.0119176 % | at most 0.5 | met on the schematic | schematic bias_cascode, gate_filter, mirror_trim, switch_driver; extracted dac_array | `signoff sim crossings/meanta.toml compliance --corner ff_cold --out build/signoff/crossings/compliance/ff_cold -j 2` |
-| compliance | ss_cold_low_rc | 0.00653143 % | at most 0.5 | met on the schematic | schematic bias_cascode, gate_filter, mirror_trim, switch_driver; extracted dac_array | `signoff sim crossings/meanta.toml compliance --corner ss_cold_low_rc --out build/signoff/crossings/compliance/ss_cold_low_rc -j 2` |
-| compliance | ff_hot_high_rc | 0.0136563 % | at most 0.5 | met on the schematic | schematic bias_cascode, gate_filter, mirror_trim, switch_driver; extracted dac_array | `signoff sim crossings/meanta.toml compliance --corner ff_hot_high_rc --out build/signoff/crossings/compliance/ff_hot_high_rc -j 2` |
-| headroom_m2 (stretch) | ss_hot | 124.882 mV | at least 50 | met on the schematic | schematic bias_cascode, dac_array, gate_filter, mirror_trim, switch_driver | `signoff sim crossings/meanta.toml headroom --schematic --corner ss_hot --out build/signoff/crossings/headroom/ss_hot -j 2` |
-| headroom_m2 (stretch) | ff_hot_1v62 | 159.026 mV | at least 50 | met on the schematic | schematic bias_cascode, dac_array, gate_filter, mirror_trim, switch_driver | `signoff sim crossings/meanta.toml headroom --schematic --corner ff_hot_1v62 --out build/signoff/crossings/headroom/ff_hot_1v62 -j 2` |
-| headroom_m2 (stretch) | ff_cold | 123.395 mV | at least 50 | met on the schematic | schematic bias_cascode, dac_array, gate_filter, mirror_trim, switch_driver | `signoff sim crossings/meanta.toml headroom --schematic --corner ff_cold --out build/signoff/crossings/headroom/ff_cold -j 2` |
-| headroom_m2 (stretch) | ss_cold_low_rc | 96.9238 mV | at least 50 | met on the schematic | schematic bias_cascode, dac_array, gate_filter, mirror_trim, switch_driver | `signoff sim crossings/meanta.toml headroom --schematic --corner ss_cold_low_rc --out build/signoff/crossings/headroom/ss_cold_low_rc -j 2` |
-| headroom_m2 (stretch) | ff_hot_high_rc | 159.111 mV | at least 50 | met on the schematic | schematic bias_cascode, dac_array, gate_filter, mirror_trim, switch_driver | `signoff sim crossings/meanta.toml headroom --schematic --corner ff_hot_high_rc --out build/signoff/crossings/headroom/ff_hot_high_rc -j 2` |
-| headroom_m4 (stretch) | ss_hot | 37.1857 mV | at least 0 | met on the schematic | schematic bias_cascode, dac_array, gate_filter, mirror_trim, switch_driver | `signoff sim crossings/meanta.toml headroom --schematic --corner ss_hot --out build/signoff/crossings/headroom/ss_hot -j 2` |
-| headroom_m4 (stretch) | ff_hot_1v62 | 36.6015 mV | at least 0 | met on the schematic | schematic bias_cascode, dac_array, gate_filter, mirror_trim, switch_driver | `signoff sim crossings/meanta.toml headroom --schematic --corner ff_hot_1v62 --out build/signoff/crossings/headroom/ff_hot_1v62 -j 2` |
-| headroom_m4 (stretch) | ff_cold | 156.937 mV | at least 0 | met on the schematic | schematic bias_cascode, dac_array, gate_filter, mirror_trim, switch_driver | `signoff sim crossings/meanta.toml headroom --schematic --corner ff_cold --out build/signoff/crossings/headroom/ff_cold -j 2` |
-| headroom_m4 (stretch) | ss_cold_low_rc | 153.048 mV | at least 0 | met on the schematic | schematic bias_cascode, dac_array, gate_filter, mirror_trim, switch_driver | `signoff sim crossings/meanta.toml headroom --schematic --corner ss_cold_low_rc --out build/signoff/crossings/headroom/ss_cold_low_rc -j 2` |
-| headroom_m4 (stretch) | ff_hot_high_rc | 36.4868 mV | at least 0 | met on the schematic | schematic bias_cascode, dac_array, gate_filter, mirror_trim, switch_driver | `signoff sim crossings/meanta.toml headroom --schematic --corner ff_hot_high_rc --out build/signoff/crossings/headroom/ff_hot_high_rc -j 2` |
-| noise_1khz | ss_hot | 1.77412 pA/rtHz | at most 4 | met on the schematic | schematic bias_cascode, gate_filter, mirror_trim, switch_driver; extracted dac_array | `signoff sim crossings/meanta.toml noise --corner ss_hot --out build/signoff/crossings/noise/ss_hot -j 2` |
-| noise_1khz | ff_hot_1v62 | 2.06462 pA/rtHz | at most 4 | met on the schematic | schematic bias_cascode, gate_filter, mirror_trim, switch_driver; extracted dac_array | `signoff sim crossings/meanta.toml noise --corner ff_hot_1v62 --out build/signoff/crossings/noise/ff_hot_1v62 -j 2` |
-| noise_1khz | ff_cold | 1.97327 pA/rtHz | at most 4 | met on the schematic | schematic bias_cascode, gate_filter, mirror_trim, switch_driver; extracted dac_array | `signoff sim crossings/meanta.toml noise --corner ff_cold --out build/signoff/crossings/noise/ff_cold -j 2` |
-| noise_1khz | ss_cold_low_rc | 1.86821 pA/rtHz | at most 4 | met on the schematic | schematic bias_cascode, gate_filter, mirror_trim, switch_driver; extracted dac_array | `signoff sim crossings/meanta.toml noise --corner ss_cold_low_rc --out build/signoff/crossings/noise/ss_cold_low_rc -j 2` |
-| noise_1khz | ff_hot_high_rc | 1.84506 pA/rtHz | at most 4 | met on the schematic | schematic bias_cascode, gate_filter, mirror_trim, switch_driver; extracted dac_array | `signoff sim crossings/meanta.toml noise --corner ff_hot_high_rc --out build/signoff/crossings/noise/ff_hot_high_rc -j 2` |
-| noise_1khz_schematic | ss_hot | 1.78985 pA/rtHz | at most 4 | met on the schematic | schematic bias_cascode, gate_filter, mirror_trim, switch_driver; extracted dac_array | `signoff sim crossings/meanta.toml noise --corner ss_hot --out build/signoff/crossings/noise/ss_hot -j 2` |
-| noise_1khz_schematic | ff_hot_1v62 | 2.10317 pA/rtHz | at most 4 | met on the schematic | schematic bias_cascode, gate_filter, mirror_trim, switch_driver; extracted dac_array | `signoff sim crossings/meanta.toml noise --corner ff_hot_1v62 --out build/signoff/crossings/noise/ff_hot_1v62 -j 2` |
-| noise_1khz_schematic | ff_cold | 2.0046 pA/rtHz | at most 4 | met on the schematic | schematic bias_cascode, gate_filter, mirror_trim, switch_driver; extracted dac_array | `signoff sim crossings/meanta.toml noise --corner ff_cold --out build/signoff/crossings/noise/ff_cold -j 2` |
-| noise_1khz_schematic | ss_cold_low_rc | 1.8933 pA/rtHz | at most 4 | met on the schematic | schematic bias_cascode, gate_filter, mirror_trim, switch_driver; extracted dac_array | `signoff sim crossings/meanta.toml noise --corner ss_cold_low_rc --out build/signoff/crossings/noise/ss_cold_low_rc -j 2` |
-| noise_1khz_schematic | ff_hot_high_rc | 1.86459 pA/rtHz | at most 4 | met on the schematic | schematic bias_cascode, gate_filter, mirror_trim, switch_driver; extracted dac_array | `signoff sim crossings/meanta.toml noise --corner ff_hot_high_rc --out build/signoff/crossings/noise/ff_hot_high_rc -j 2` |
-| noise_10hz (stretch) | ss_hot | 77.2582 pA/rtHz | at most 15 | missed on the schematic | schematic bias_cascode, gate_filter, mirror_trim, switch_driver; extracted dac_array | `signoff sim crossings/meanta.toml noise --corner ss_hot --out build/signoff/crossings/noise/ss_hot -j 2` |
-| noise_10hz (stretch) | ff_hot_1v62 | 94.6272 pA/rtHz | at most 15 | missed on the schematic | schematic bias_cascode, gate_filter, mirror_trim, switch_driver; extracted dac_array | `signoff sim crossings/meanta.toml noise --corner ff_hot_1v62 --out build/signoff/crossings/noise/ff_hot_1v62 -j 2` |
-| noise_10hz (stretch) | ff_cold | 86.5504 pA/rtHz | at most 15 | missed on the schematic | schematic bias_cascode, gate_filter, mirror_trim, switch_driver; extracted dac_array | `signoff sim crossings/meanta.toml noise --corner ff_cold --out build/signoff/crossings/noise/ff_cold -j 2` |
-| noise_10hz (stretch) | ss_cold_low_rc | 78.3679 pA/rtHz | at most 15 | missed on the schematic | schematic bias_cascode, gate_filter, mirror_trim, switch_driver; extracted dac_array | `signoff sim crossings/meanta.toml noise --corner ss_cold_low_rc --out build/signoff/crossings/noise/ss_cold_low_rc -j 2` |
-| noise_10hz (stretch) | ff_hot_high_rc | 84.4951 pA/rtHz | at most 15 | missed on the schematic | schematic bias_cascode, gate_filter, mirror_trim, switch_driver; extracted dac_array | `signoff sim crossings/meanta.toml noise --corner ff_hot_high_rc --out build/signoff/crossings/noise/ff_hot_high_rc -j 2` |
-| settling | ss_hot | 1.42081 us | at most 3 | met on the schematic | schematic bias_cascode, gate_filter, mirror_trim, switch_driver; extracted dac_array | `signoff sim crossings/meanta.toml settle supply --corner ss_hot --out build/signoff/crossings/step/ss_hot -j 2` |
-| settling | ff_hot_1v62 | 1.43651 us | at most 3 | met on the schematic | schematic bias_cascode, gate_filter, mirror_trim, switch_driver; extracted dac_array | `signoff sim crossings/meanta.toml settle supply --corner ff_hot_1v62 --out build/signoff/crossings/step/ff_hot_1v62 -j 2` |
-| settling | ff_cold | 1.46718 us | at most 3 | met on the schematic | schematic bias_cascode, gate_filter, mirror_trim, switch_driver; extracted dac_array | `signoff sim crossings/meanta.toml settle supply --corner ff_cold --out build/signoff/crossings/step/ff_cold -j 2` |
-| settling | ss_cold_low_rc | 1.39756 us | at most 3 | met on the schematic | schematic bias_cascode, gate_filter, mirror_trim, switch_driver; extracted dac_array | `signoff sim crossings/meanta.toml settle supply --corner ss_cold_low_rc --out build/signoff/crossings/step/ss_cold_low_rc -j 2` |
-| settling | ff_hot_high_rc | 1.53589 us | at most 3 | met on the schematic | schematic bias_cascode, gate_filter, mirror_trim, switch_driver; extracted dac_array | `signoff sim crossings/meanta.toml settle supply --corner ff_hot_high_rc --out build/signoff/crossings/step/ff_hot_high_rc -j 2` |
-| supply_code0 | ss_hot | 13.0114 uA | at most 24 | met on the schematic | schematic bias_cascode, gate_filter, mirror_trim, switch_driver; extracted dac_array | `signoff sim crossings/meanta.toml settle supply --corner ss_hot --out build/signoff/crossings/step/ss_hot -j 2` |
-| supply_code0 | ff_hot_1v62 | 13.5646 uA | at most 24 | met on the schematic | schematic bias_cascode, gate_filter, mirror_trim, switch_driver; extracted dac_array | `signoff sim crossings/meanta.toml settle supply --corner ff_hot_1v62 --out build/signoff/crossings/step/ff_hot_1v62 -j 2` |
-| supply_code0 | ff_cold | 13.0092 uA | at most 24 | met on the schematic | schematic bias_cascode, gate_filter, mirror_trim, switch_driver; extracted dac_array | `signoff sim crossings/meanta.toml settle supply --corner ff_cold --out build/signoff/crossings/step/ff_cold -j 2` |
-| supply_code0 | ss_cold_low_rc | 12.9886 uA | at most 24 | met on the schematic | schematic bias_cascode, gate_filter, mirror_trim, switch_driver; extracted dac_array | `signoff sim crossings/meanta.toml settle supply --corner ss_cold_low_rc --out build/signoff/crossings/step/ss_cold_low_rc -j 2` |
-| supply_code0 | ff_hot_high_rc | 14.1383 uA | at most 24 | met on the schematic | schematic bias_cascode, gate_filter, mirror_trim, switch_driver; extracted dac_array | `signoff sim crossings/meanta.toml settle supply --corner ff_hot_high_rc --out build/signoff/crossings/step/ff_hot_high_rc -j 2` |
-| supply_code255 | ss_hot | 5.04403 uA | at most 24 | met on the schematic | schematic bias_cascode, gate_filter, mirror_trim, switch_driver; extracted dac_array | `signoff sim crossings/meanta.toml settle supply --corner ss_hot --out build/signoff/crossings/step/ss_hot -j 2` |
-| supply_code255 | ff_hot_1v62 | 5.59607 uA | at most 24 | met on the schematic | schematic bias_cascode, gate_filter, mirror_trim, switch_driver; extracted dac_array | `signoff sim crossings/meanta.toml settle supply --corner ff_hot_1v62 --out build/signoff/crossings/step/ff_hot_1v62 -j 2` |
-| supply_code255 | ff_cold | 5.03757 uA | at most 24 | met on the schematic | schematic bias_cascode, gate_filter, mirror_trim, switch_driver; extracted dac_array | `signoff sim crossings/meanta.toml settle supply --corner ff_cold --out build/signoff/crossings/step/ff_cold -j 2` |
-| supply_code255 | ss_cold_low_rc | 5.02727 uA | at most 24 | met on the schematic | schematic bias_cascode, gate_filter, mirror_trim, switch_driver; extracted dac_array | `signoff sim crossings/meanta.toml settle supply --corner ss_cold_low_rc --out build/signoff/crossings/step/ss_cold_low_rc -j 2` |
-| supply_code255 | ff_hot_high_rc | 6.16346 uA | at most 24 | met on the schematic | schematic bias_cascode, gate_filter, mirror_trim, switch_driver; extracted dac_array | `signoff sim crossings/meanta.toml settle supply --corner ff_hot_high_rc --out build/signoff/crossings/step/ff_hot_high_rc -j 2` |
-| full_scale | ss_hot | 7.96756 uA | at least 7.88, at most 8.12 | met on the schematic | schematic bias_cascode, gate_filter, mirror_trim, switch_driver; extracted dac_array | `signoff sim crossings/meanta.toml fullscale --corner ss_hot --out build/signoff/crossings/fullscale/ss_hot -j 2` |
-| full_scale | ff_hot_1v62 | 7.96845 uA | at least 7.88, at most 8.12 | met on the schematic | schematic bias_cascode, gate_filter, mirror_trim, switch_driver; extracted dac_array | `signoff sim crossings/meanta.toml fullscale --corner ff_hot_1v62 --out build/signoff/crossings/fullscale/ff_hot_1v62 -j 2` |
-| full_scale | ff_cold | 7.97143 uA | at least 7.88, at most 8.12 | met on the schematic | schematic bias_cascode, gate_filter, mirror_trim, switch_driver; extracted dac_array | `signoff sim crossings/meanta.toml fullscale --corner ff_cold --out build/signoff/crossings/fullscale/ff_cold -j 2` |
-| full_scale | ss_cold_low_rc | 7.96151 uA | at least 7.88, at most 8.12 | met on the schematic | schematic bias_cascode, gate_filter, mirror_trim, switch_driver; extracted dac_array | `signoff sim crossings/meanta.toml fullscale --corner ss_cold_low_rc --out build/signoff/crossings/fullscale/ss_cold_low_rc -j 2` |
-| full_scale | ff_hot_high_rc | 7.97436 uA | at least 7.88, at most 8.12 | met on the schematic | schematic bias_cascode, gate_filter, mirror_trim, switch_driver; extracted dac_array | `signoff sim crossings/meanta.toml fullscale --corner ff_hot_high_rc --out build/signoff/crossings/fullscale/ff_hot_high_rc -j 2` |
-| full_scale_iref_low | ss_hot iref=0.8u | 8.01605 uA | at least 7.88, at most 8.12 | met on the schematic | schematic bias_cascode, gate_filter, mirror_trim, switch_driver; extracted dac_array | `signoff sim crossings/meanta.toml fullscale --corner ss_hot --out build/signoff/crossings/fullscale/ss_hot -j 2` |
-| full_scale_iref_low | ff_hot_1v62 iref=0.8u | 8.01722 uA | at least 7.88, at most 8.12 | met on the schematic | schematic bias_cascode, gate_filter, mirror_trim, switch_driver; extracted dac_array | `signoff sim crossings/meanta.toml fullscale --corner ff_hot_1v62 --out build/signoff/crossings/fullscale/ff_hot_1v62 -j 2` |
-| full_scale_iref_low | ff_cold iref=0.8u | 8.02085 uA | at least 7.88, at most 8.12 | met on the schematic | schematic bias_cascode, gate_filter, mirror_trim, switch_driver; extracted dac_array | `signoff sim crossings/meanta.toml fullscale --corner ff_cold --out build/signoff/crossings/fullscale/ff_cold -j 2` |
-| full_scale_iref_low | ss_cold_low_rc iref=0.8u | 8.00863 uA | at least 7.88, at most 8.12 | met on the schematic | schematic bias_cascode, gate_filter, mirror_trim, switch_driver; extracted dac_array | `signoff sim crossings/meanta.toml fullscale --corner ss_cold_low_rc --out build/signoff/crossings/fullscale/ss_cold_low_rc -j 2` |
-| full_scale_iref_low | ff_hot_high_rc iref=0.8u | 8.02414 uA | at least 7.88, at most 8.12 | met on the schematic | schematic bias_cascode, gate_filter, mirror_trim, switch_driver; extracted dac_array | `signoff sim crossings/meanta.toml fullscale --corner ff_hot_high_rc --out build/signoff/crossings/fullscale/ff_hot_high_rc -j 2` |
-| full_scale_iref_high | ss_hot iref=1.2u | 7.96723 uA | at least 7.88, at most 8.12 | met on the schematic | schematic bias_cascode, gate_filter, mirror_trim, switch_driver; extracted dac_array | `signoff sim crossings/meanta.toml fullscale --corner ss_hot --out build/signoff/crossings/fullscale/ss_hot -j 2` |
-| full_scale_iref_high | ff_hot_1v62 iref=1.2u | 7.96804 uA | at least 7.88, at most 8.12 | met on the schematic | schematic bias_cascode, gate_filter, mirror_trim, switch_driver; extracted dac_array | `signoff sim crossings/meanta.toml fullscale --corner ff_hot_1v62 --out build/signoff/crossings/fullscale/ff_hot_1v62 -j 2` |
-| full_scale_iref_high | ff_cold iref=1.2u | 7.97072 uA | at least 7.88, at most 8.12 | met on the schematic | schematic bias_cascode, gate_filter, mirror_trim, switch_driver; extracted dac_array | `signoff sim crossings/meanta.toml fullscale --corner ff_cold --out build/signoff/crossings/fullscale/ff_cold -j 2` |
-| full_scale_iref_high | ss_cold_low_rc iref=1.2u | 7.96145 uA | at least 7.88, at most 8.12 | met on the schematic | schematic bias_cascode, gate_filter, mirror_trim, switch_driver; extracted dac_array | `signoff sim crossings/meanta.toml fullscale --corner ss_cold_low_rc --out build/signoff/crossings/fullscale/ss_cold_low_rc -j 2` |
-| full_scale_iref_high | ff_hot_high_rc iref=1.2u | 7.97343 uA | at least 7.88, at most 8.12 | met on the schematic | schematic bias_cascode, gate_filter, mirror_trim, switch_driver; extracted dac_array | `signoff sim crossings/meanta.toml fullscale --corner ff_hot_high_rc --out build/signoff/crossings/fullscale/ff_hot_high_rc -j 2` |
+| compliance | ss_hot | 0.00952612 % | at most 0.5 | met on the schematic | schematic mirror_trim; extracted bias_cascode, dac_array, gate_filter, switch_driver | `signoff sim crossings/meanta.toml compliance --corner ss_hot --out build/signoff/crossings/compliance/ss_hot -j 2` |
+| compliance | ff_hot_1v62 | 0.0101023 % | at most 0.5 | met on the schematic | schematic mirror_trim; extracted bias_cascode, dac_array, gate_filter, switch_driver | `signoff sim crossings/meanta.toml compliance --corner ff_hot_1v62 --out build/signoff/crossings/compliance/ff_hot_1v62 -j 2` |
+| compliance | ff_cold | 0.0125699 % | at most 0.5 | met on the schematic | schematic mirror_trim; extracted bias_cascode, dac_array, gate_filter, switch_driver | `signoff sim crossings/meanta.toml compliance --corner ff_cold --out build/signoff/crossings/compliance/ff_cold -j 2` |
+| compliance | ss_cold_low_rc | 0.00695848 % | at most 0.5 | met on the schematic | schematic mirror_trim; extracted bias_cascode, dac_array, gate_filter, switch_driver | `signoff sim crossings/meanta.toml compliance --corner ss_cold_low_rc --out build/signoff/crossings/compliance/ss_cold_low_rc -j 2` |
+| compliance | ff_hot_high_rc | 0.0135559 % | at most 0.5 | met on the schematic | schematic mirror_trim; extracted bias_cascode, dac_array, gate_filter, switch_driver | `signoff sim crossings/meanta.toml compliance --corner ff_hot_high_rc --out build/signoff/crossings/compliance/ff_hot_high_rc -j 2` |
+| headroom_m2 (stretch) | ss_hot | 103.194 mV | at least 50 | met on the schematic | schematic bias_cascode, dac_array, gate_filter, mirror_trim, switch_driver | `signoff sim crossings/meanta.toml headroom --schematic --corner ss_hot --out build/signoff/crossings/headroom/ss_hot -j 2` |
+| headroom_m2 (stretch) | ff_hot_1v62 | 138.665 mV | at least 50 | met on the schematic | schematic bias_cascode, dac_array, gate_filter, mirror_trim, switch_driver | `signoff sim crossings/meanta.toml headroom --schematic --corner ff_hot_1v62 --out build/signoff/crossings/headroom/ff_hot_1v62 -j 2` |
+| headroom_m2 (stretch) | ff_cold | 107.483 mV | at least 50 | met on the schematic | schematic bias_cascode, dac_array, gate_filter, mirror_trim, switch_driver | `signoff sim crossings/meanta.toml headroom --schematic --corner ff_cold --out build/signoff/crossings/headroom/ff_cold -j 2` |
+| headroom_m2 (stretch) | ss_cold_low_rc | 79.9639 mV | at least 50 | met on the schematic | schematic bias_cascode, dac_array, gate_filter, mirror_trim, switch_driver | `signoff sim crossings/meanta.toml headroom --schematic --corner ss_cold_low_rc --out build/signoff/crossings/headroom/ss_cold_low_rc -j 2` |
+| headroom_m2 (stretch) | ff_hot_high_rc | 138.741 mV | at least 50 | met on the schematic | schematic bias_cascode, dac_array, gate_filter, mirror_trim, switch_driver | `signoff sim crossings/meanta.toml headroom --schematic --corner ff_hot_high_rc --out build/signoff/crossings/headroom/ff_hot_high_rc -j 2` |
+| headroom_m4 (stretch) | ss_hot | 59.5134 mV | at least 50 | met on the schematic | schematic bias_cascode, dac_array, gate_filter, mirror_trim, switch_driver | `signoff sim crossings/meanta.toml headroom --schematic --corner ss_hot --out build/signoff/crossings/headroom/ss_hot -j 2` |
+| headroom_m4 (stretch) | ff_hot_1v62 | 57.5791 mV | at least 50 | met on the schematic | schematic bias_cascode, dac_array, gate_filter, mirror_trim, switch_driver | `signoff sim crossings/meanta.toml headroom --schematic --corner ff_hot_1v62 --out build/signoff/crossings/headroom/ff_hot_1v62 -j 2` |
+| headroom_m4 (stretch) | ff_cold | 172.962 mV | at least 50 | met on the schematic | schematic bias_cascode, dac_array, gate_filter, mirror_trim, switch_driver | `signoff sim crossings/meanta.toml headroom --schematic --corner ff_cold --out build/signoff/crossings/headroom/ff_cold -j 2` |
+| headroom_m4 (stretch) | ss_cold_low_rc | 170.103 mV | at least 50 | met on the schematic | schematic bias_cascode, dac_array, gate_filter, mirror_trim, switch_driver | `signoff sim crossings/meanta.toml headroom --schematic --corner ss_cold_low_rc --out build/signoff/crossings/headroom/ss_cold_low_rc -j 2` |
+| headroom_m4 (stretch) | ff_hot_high_rc | 57.4754 mV | at least 50 | met on the schematic | schematic bias_cascode, dac_array, gate_filter, mirror_trim, switch_driver | `signoff sim crossings/meanta.toml headroom --schematic --corner ff_hot_high_rc --out build/signoff/crossings/headroom/ff_hot_high_rc -j 2` |
+| noise_1khz | ss_hot | 1.75778 pA/rtHz | at most 4 | met on the schematic | schematic mirror_trim; extracted bias_cascode, dac_array, gate_filter, switch_driver | `signoff sim crossings/meanta.toml noise --corner ss_hot --out build/signoff/crossings/noise/ss_hot -j 2` |
+| noise_1khz | ff_hot_1v62 | 2.03386 pA/rtHz | at most 4 | met on the schematic | schematic mirror_trim; extracted bias_cascode, dac_array, gate_filter, switch_driver | `signoff sim crossings/meanta.toml noise --corner ff_hot_1v62 --out build/signoff/crossings/noise/ff_hot_1v62 -j 2` |
+| noise_1khz | ff_cold | 1.94356 pA/rtHz | at most 4 | met on the schematic | schematic mirror_trim; extracted bias_cascode, dac_array, gate_filter, switch_driver | `signoff sim crossings/meanta.toml noise --corner ff_cold --out build/signoff/crossings/noise/ff_cold -j 2` |
+| noise_1khz | ss_cold_low_rc | 1.83862 pA/rtHz | at most 4 | met on the schematic | schematic mirror_trim; extracted bias_cascode, dac_array, gate_filter, switch_driver | `signoff sim crossings/meanta.toml noise --corner ss_cold_low_rc --out build/signoff/crossings/noise/ss_cold_low_rc -j 2` |
+| noise_1khz | ff_hot_high_rc | 1.83157 pA/rtHz | at most 4 | met on the schematic | schematic mirror_trim; extracted bias_cascode, dac_array, gate_filter, switch_driver | `signoff sim crossings/meanta.toml noise --corner ff_hot_high_rc --out build/signoff/crossings/noise/ff_hot_high_rc -j 2` |
+| noise_1khz_schematic | ss_hot | 1.78735 pA/rtHz | at most 4 | met on the schematic | schematic mirror_trim; extracted bias_cascode, dac_array, gate_filter, switch_driver | `signoff sim crossings/meanta.toml noise --corner ss_hot --out build/signoff/crossings/noise/ss_hot -j 2` |
+| noise_1khz_schematic | ff_hot_1v62 | 2.1024 pA/rtHz | at most 4 | met on the schematic | schematic mirror_trim; extracted bias_cascode, dac_array, gate_filter, switch_driver | `signoff sim crossings/meanta.toml noise --corner ff_hot_1v62 --out build/signoff/crossings/noise/ff_hot_1v62 -j 2` |
+| noise_1khz_schematic | ff_cold | 2.0001 pA/rtHz | at most 4 | met on the schematic | schematic mirror_trim; extracted bias_cascode, dac_array, gate_filter, switch_driver | `signoff sim crossings/meanta.toml noise --corner ff_cold --out build/signoff/crossings/noise/ff_cold -j 2` |
+| noise_1khz_schematic | ss_cold_low_rc | 1.88493 pA/rtHz | at most 4 | met on the schematic | schematic mirror_trim; extracted bias_cascode, dac_array, gate_filter, switch_driver | `signoff sim crossings/meanta.toml noise --corner ss_cold_low_rc --out build/signoff/crossings/noise/ss_cold_low_rc -j 2` |
+| noise_1khz_schematic | ff_hot_high_rc | 1.86761 pA/rtHz | at most 4 | met on the schematic | schematic mirror_trim; extracted bias_cascode, dac_array, gate_filter, switch_driver | `signoff sim crossings/meanta.toml noise --corner ff_hot_high_rc --out build/signoff/crossings/noise/ff_hot_high_rc -j 2` |
+| noise_10hz (stretch) | ss_hot | 72.2051 pA/rtHz | at most 15 | missed on the schematic | schematic mirror_trim; extracted bias_cascode, dac_array, gate_filter, switch_driver | `signoff sim crossings/meanta.toml noise --corner ss_hot --out build/signoff/crossings/noise/ss_hot -j 2` |
+| noise_10hz (stretch) | ff_hot_1v62 | 86.9894 pA/rtHz | at most 15 | missed on the schematic | schematic mirror_trim; extracted bias_cascode, dac_array, gate_filter, switch_driver | `signoff sim crossings/meanta.toml noise --corner ff_hot_1v62 --out build/signoff/crossings/noise/ff_hot_1v62 -j 2` |
+| noise_10hz (stretch) | ff_cold | 88.7807 pA/rtHz | at most 15 | missed on the schematic | schematic mirror_trim; extracted bias_cascode, dac_array, gate_filter, switch_driver | `signoff sim crossings/meanta.toml noise --corner ff_cold --out build/signoff/crossings/noise/ff_cold -j 2` |
+| noise_10hz (stretch) | ss_cold_low_rc | 80.0544 pA/rtHz | at most 15 | missed on the schematic | schematic mirror_trim; extracted bias_cascode, dac_array, gate_filter, switch_driver | `signoff sim crossings/meanta.toml noise --corner ss_cold_low_rc --out build/signoff/crossings/noise/ss_cold_low_rc -j 2` |
+| noise_10hz (stretch) | ff_hot_high_rc | 79.1629 pA/rtHz | at most 15 | missed on the schematic | schematic mirror_trim; extracted bias_cascode, dac_array, gate_filter, switch_driver | `signoff sim crossings/meanta.toml noise --corner ff_hot_high_rc --out build/signoff/crossings/noise/ff_hot_high_rc -j 2` |
+| settling | ss_hot | 1.42038 us | at most 3 | met on the schematic | schematic mirror_trim; extracted bias_cascode, dac_array, gate_filter, switch_driver | `signoff sim crossings/meanta.toml settle supply --corner ss_hot --out build/signoff/crossings/step/ss_hot -j 2` |
+| settling | ff_hot_1v62 | 1.43492 us | at most 3 | met on the schematic | schematic mirror_trim; extracted bias_cascode, dac_array, gate_filter, switch_driver | `signoff sim crossings/meanta.toml settle supply --corner ff_hot_1v62 --out build/signoff/crossings/step/ff_hot_1v62 -j 2` |
+| settling | ff_cold | 1.47061 us | at most 3 | met on the schematic | schematic mirror_trim; extracted bias_cascode, dac_array, gate_filter, switch_driver | `signoff sim crossings/meanta.toml settle supply --corner ff_cold --out build/signoff/crossings/step/ff_cold -j 2` |
+| settling | ss_cold_low_rc | 1.39813 us | at most 3 | met on the schematic | schematic mirror_trim; extracted bias_cascode, dac_array, gate_filter, switch_driver | `signoff sim crossings/meanta.toml settle supply --corner ss_cold_low_rc --out build/signoff/crossings/step/ss_cold_low_rc -j 2` |
+| settling | ff_hot_high_rc | 1.55225 us | at most 3 | met on the schematic | schematic mirror_trim; extracted bias_cascode, dac_array, gate_filter, switch_driver | `signoff sim crossings/meanta.toml settle supply --corner ff_hot_high_rc --out build/signoff/crossings/step/ff_hot_high_rc -j 2` |
+| supply_code0 | ss_hot | 13.0122 uA | at most 24 | met on the schematic | schematic mirror_trim; extracted bias_cascode, dac_array, gate_filter, switch_driver | `signoff sim crossings/meanta.toml settle supply --corner ss_hot --out build/signoff/crossings/step/ss_hot -j 2` |
+| supply_code0 | ff_hot_1v62 | 13.5843 uA | at most 24 | met on the schematic | schematic mirror_trim; extracted bias_cascode, dac_array, gate_filter, switch_driver | `signoff sim crossings/meanta.toml settle supply --corner ff_hot_1v62 --out build/signoff/crossings/step/ff_hot_1v62 -j 2` |
+| supply_code0 | ff_cold | 13.0095 uA | at most 24 | met on the schematic | schematic mirror_trim; extracted bias_cascode, dac_array, gate_filter, switch_driver | `signoff sim crossings/meanta.toml settle supply --corner ff_cold --out build/signoff/crossings/step/ff_cold -j 2` |
+| supply_code0 | ss_cold_low_rc | 12.9887 uA | at most 24 | met on the schematic | schematic mirror_trim; extracted bias_cascode, dac_array, gate_filter, switch_driver | `signoff sim crossings/meanta.toml settle supply --corner ss_cold_low_rc --out build/signoff/crossings/step/ss_cold_low_rc -j 2` |
+| supply_code0 | ff_hot_high_rc | 14.1755 uA | at most 24 | met on the schematic | schematic mirror_trim; extracted bias_cascode, dac_array, gate_filter, switch_driver | `signoff sim crossings/meanta.toml settle supply --corner ff_hot_high_rc --out build/signoff/crossings/step/ff_hot_high_rc -j 2` |
+| supply_code255 | ss_hot | 5.04477 uA | at most 24 | met on the schematic | schematic mirror_trim; extracted bias_cascode, dac_array, gate_filter, switch_driver | `signoff sim crossings/meanta.toml settle supply --corner ss_hot --out build/signoff/crossings/step/ss_hot -j 2` |
+| supply_code255 | ff_hot_1v62 | 5.61571 uA | at most 24 | met on the schematic | schematic mirror_trim; extracted bias_cascode, dac_array, gate_filter, switch_driver | `signoff sim crossings/meanta.toml settle supply --corner ff_hot_1v62 --out build/signoff/crossings/step/ff_hot_1v62 -j 2` |
+| supply_code255 | ff_cold | 5.0378 uA | at most 24 | met on the schematic | schematic mirror_trim; extracted bias_cascode, dac_array, gate_filter, switch_driver | `signoff sim crossings/meanta.toml settle supply --corner ff_cold --out build/signoff/crossings/step/ff_cold -j 2` |
+| supply_code255 | ss_cold_low_rc | 5.02734 uA | at most 24 | met on the schematic | schematic mirror_trim; extracted bias_cascode, dac_array, gate_filter, switch_driver | `signoff sim crossings/meanta.toml settle supply --corner ss_cold_low_rc --out build/signoff/crossings/step/ss_cold_low_rc -j 2` |
+| supply_code255 | ff_hot_high_rc | 6.20071 uA | at most 24 | met on the schematic | schematic mirror_trim; extracted bias_cascode, dac_array, gate_filter, switch_driver | `signoff sim crossings/meanta.toml settle supply --corner ff_hot_high_rc --out build/signoff/crossings/step/ff_hot_high_rc -j 2` |
+| full_scale | ss_hot | 7.96757 uA | at least 7.88, at most 8.12 | met on the schematic | schematic mirror_trim; extracted bias_cascode, dac_array, gate_filter, switch_driver | `signoff sim crossings/meanta.toml fullscale --corner ss_hot --out build/signoff/crossings/fullscale/ss_hot -j 2` |
+| full_scale | ff_hot_1v62 | 7.96846 uA | at least 7.88, at most 8.12 | met on the schematic | schematic mirror_trim; extracted bias_cascode, dac_array, gate_filter, switch_driver | `signoff sim crossings/meanta.toml fullscale --corner ff_hot_1v62 --out build/signoff/crossings/fullscale/ff_hot_1v62 -j 2` |
+| full_scale | ff_cold | 7.97144 uA | at least 7.88, at most 8.12 | met on the schematic | schematic mirror_trim; extracted bias_cascode, dac_array, gate_filter, switch_driver | `signoff sim crossings/meanta.toml fullscale --corner ff_cold --out build/signoff/crossings/fullscale/ff_cold -j 2` |
+| full_scale | ss_cold_low_rc | 7.96151 uA | at least 7.88, at most 8.12 | met on the schematic | schematic mirror_trim; extracted bias_cascode, dac_array, gate_filter, switch_driver | `signoff sim crossings/meanta.toml fullscale --corner ss_cold_low_rc --out build/signoff/crossings/fullscale/ss_cold_low_rc -j 2` |
+| full_scale | ff_hot_high_rc | 7.97437 uA | at least 7.88, at most 8.12 | met on the schematic | schematic mirror_trim; extracted bias_cascode, dac_array, gate_filter, switch_driver | `signoff sim crossings/meanta.toml fullscale --corner ff_hot_high_rc --out build/signoff/crossings/fullscale/ff_hot_high_rc -j 2` |
+| full_scale_iref_low | ss_hot iref=0.8u | 8.01605 uA | at least 7.88, at most 8.12 | met on the schematic | schematic mirror_trim; extracted bias_cascode, dac_array, gate_filter, switch_driver | `signoff sim crossings/meanta.toml fullscale --corner ss_hot --out build/signoff/crossings/fullscale/ss_hot -j 2` |
+| full_scale_iref_low | ff_hot_1v62 iref=0.8u | 8.01723 uA | at least 7.88, at most 8.12 | met on the schematic | schematic mirror_trim; extracted bias_cascode, dac_array, gate_filter, switch_driver | `signoff sim crossings/meanta.toml fullscale --corner ff_hot_1v62 --out build/signoff/crossings/fullscale/ff_hot_1v62 -j 2` |
+| full_scale_iref_low | ff_cold iref=0.8u | 8.02086 uA | at least 7.88, at most 8.12 | met on the schematic | schematic mirror_trim; extracted bias_cascode, dac_array, gate_filter, switch_driver | `signoff sim crossings/meanta.toml fullscale --corner ff_cold --out build/signoff/crossings/fullscale/ff_cold -j 2` |
+| full_scale_iref_low | ss_cold_low_rc iref=0.8u | 8.00863 uA | at least 7.88, at most 8.12 | met on the schematic | schematic mirror_trim; extracted bias_cascode, dac_array, gate_filter, switch_driver | `signoff sim crossings/meanta.toml fullscale --corner ss_cold_low_rc --out build/signoff/crossings/fullscale/ss_cold_low_rc -j 2` |
+| full_scale_iref_low | ff_hot_high_rc iref=0.8u | 8.02415 uA | at least 7.88, at most 8.12 | met on the schematic | schematic mirror_trim; extracted bias_cascode, dac_array, gate_filter, switch_driver | `signoff sim crossings/meanta.toml fullscale --corner ff_hot_high_rc --out build/signoff/crossings/fullscale/ff_hot_high_rc -j 2` |
+| full_scale_iref_high | ss_hot iref=1.2u | 7.96723 uA | at least 7.88, at most 8.12 | met on the schematic | schematic mirror_trim; extracted bias_cascode, dac_array, gate_filter, switch_driver | `signoff sim crossings/meanta.toml fullscale --corner ss_hot --out build/signoff/crossings/fullscale/ss_hot -j 2` |
+| full_scale_iref_high | ff_hot_1v62 iref=1.2u | 7.96805 uA | at least 7.88, at most 8.12 | met on the schematic | schematic mirror_trim; extracted bias_cascode, dac_array, gate_filter, switch_driver | `signoff sim crossings/meanta.toml fullscale --corner ff_hot_1v62 --out build/signoff/crossings/fullscale/ff_hot_1v62 -j 2` |
+| full_scale_iref_high | ff_cold iref=1.2u | 7.97074 uA | at least 7.88, at most 8.12 | met on the schematic | schematic mirror_trim; extracted bias_cascode, dac_array, gate_filter, switch_driver | `signoff sim crossings/meanta.toml fullscale --corner ff_cold --out build/signoff/crossings/fullscale/ff_cold -j 2` |
+| full_scale_iref_high | ss_cold_low_rc iref=1.2u | 7.96145 uA | at least 7.88, at most 8.12 | met on the schematic | schematic mirror_trim; extracted bias_cascode, dac_array, gate_filter, switch_driver | `signoff sim crossings/meanta.toml fullscale --corner ss_cold_low_rc --out build/signoff/crossings/fullscale/ss_cold_low_rc -j 2` |
+| full_scale_iref_high | ff_hot_high_rc iref=1.2u | 7.97344 uA | at least 7.88, at most 8.12 | met on the schematic | schematic mirror_trim; extracted bias_cascode, dac_array, gate_filter, switch_driver | `signoff sim crossings/meanta.toml fullscale --corner ff_hot_high_rc --out build/signoff/crossings/fullscale/ff_hot_high_rc -j 2` |
 
 ## Headroom
 
@@ -99,49 +99,49 @@ V_DS - V_DSAT in mV, and the cascode gate vcas, at code 255 with OUT at 0.55 V u
 
 | Corner | M2, MSB cell | M4, MSB cell | M2, reference cell | M4, reference cell | M2, MSB cell, OUT 0.9 V | M4, MSB cell, OUT 0.9 V | vcas (V) |
 |---|---|---|---|---|---|---|---|
-| ss_hot | 124.88 | 37.186 | 126.31 | 243.56 | 126.41 | 341.01 | 1.0855 |
-| ff_hot_1v62 | 159.03 | 36.602 | 160.4 | 177.36 | 160.71 | 382.01 | 1.0427 |
-| ff_cold | 123.39 | 156.94 | 123.69 | 327.02 | 123.89 | 506.73 | 0.99029 |
-| ss_cold_low_rc | 96.924 | 153.05 | 97.192 | 357.65 | 97.212 | 383.61 | 1.0303 |
-| ff_hot_high_rc | 159.11 | 36.487 | 160.49 | 177.48 | 160.81 | 386.15 | 1.0429 |
-| tt | 126.35 | 101.46 | 126.82 | 288.37 | 126.98 | 450.12 | 1.0343 |
-| ss_cold | 96.924 | 153.05 | 97.192 | 357.65 | 97.212 | 383.61 | 1.0303 |
-| ff_hot | 159.11 | 36.487 | 160.49 | 177.48 | 160.81 | 386.15 | 1.0429 |
+| ss_hot | 103.19 | 59.513 | 104.11 | 266 | 104.21 | 363.38 | 1.0589 |
+| ff_hot_1v62 | 138.66 | 57.579 | 139.55 | 198.45 | 139.84 | 403.06 | 1.0177 |
+| ff_cold | 107.48 | 172.96 | 107.75 | 343.1 | 107.95 | 522.76 | 0.97107 |
+| ss_cold_low_rc | 79.964 | 170.1 | 80.203 | 374.76 | 80.222 | 400.67 | 1.0098 |
+| ff_hot_high_rc | 138.74 | 57.475 | 139.63 | 198.58 | 139.93 | 407.21 | 1.0179 |
+| tt | 107.64 | 120.37 | 108.03 | 307.35 | 108.19 | 469.04 | 1.0117 |
+| ss_cold | 79.964 | 170.1 | 80.203 | 374.76 | 80.222 | 400.67 | 1.0098 |
+| ff_hot | 138.74 | 57.475 | 139.63 | 198.58 | 139.93 | 407.21 | 1.0179 |
 
 ## Runs
 
 | Testbench | Corner | Netlists | Time | Result |
 |---|---|---|---|---|
-| trim_block | ss_hot | schematic mirror_trim | 4 s | passed |
-| compliance | ss_hot | schematic bias_cascode, gate_filter, mirror_trim, switch_driver; extracted dac_array | 82 s | passed |
-| headroom | ss_hot | schematic bias_cascode, dac_array, gate_filter, mirror_trim, switch_driver | 9 s | passed |
-| noise | ss_hot | schematic bias_cascode, gate_filter, mirror_trim, switch_driver; extracted dac_array | 73 s | passed |
-| step | ss_hot | schematic bias_cascode, gate_filter, mirror_trim, switch_driver; extracted dac_array | 189 s | passed |
-| fullscale | ss_hot | schematic bias_cascode, gate_filter, mirror_trim, switch_driver; extracted dac_array | 391 s | passed |
-| trim_block | ff_hot_1v62 | schematic mirror_trim | 3 s | passed |
-| compliance | ff_hot_1v62 | schematic bias_cascode, gate_filter, mirror_trim, switch_driver; extracted dac_array | 80 s | passed |
-| headroom | ff_hot_1v62 | schematic bias_cascode, dac_array, gate_filter, mirror_trim, switch_driver | 10 s | passed |
-| noise | ff_hot_1v62 | schematic bias_cascode, gate_filter, mirror_trim, switch_driver; extracted dac_array | 58 s | passed |
-| step | ff_hot_1v62 | schematic bias_cascode, gate_filter, mirror_trim, switch_driver; extracted dac_array | 155 s | passed |
-| fullscale | ff_hot_1v62 | schematic bias_cascode, gate_filter, mirror_trim, switch_driver; extracted dac_array | 430 s | passed |
-| trim_block | ff_cold | schematic mirror_trim | 6 s | passed |
-| compliance | ff_cold | schematic bias_cascode, gate_filter, mirror_trim, switch_driver; extracted dac_array | 107 s | passed |
-| headroom | ff_cold | schematic bias_cascode, dac_array, gate_filter, mirror_trim, switch_driver | 24 s | passed |
-| noise | ff_cold | schematic bias_cascode, gate_filter, mirror_trim, switch_driver; extracted dac_array | 79 s | passed |
-| step | ff_cold | schematic bias_cascode, gate_filter, mirror_trim, switch_driver; extracted dac_array | 157 s | passed |
-| fullscale | ff_cold | schematic bias_cascode, gate_filter, mirror_trim, switch_driver; extracted dac_array | 390 s | passed |
-| trim_block | ss_cold_low_rc | schematic mirror_trim | 3 s | passed |
-| compliance | ss_cold_low_rc | schematic bias_cascode, gate_filter, mirror_trim, switch_driver; extracted dac_array | 154 s | passed |
-| headroom | ss_cold_low_rc | schematic bias_cascode, dac_array, gate_filter, mirror_trim, switch_driver | 29 s | passed |
-| noise | ss_cold_low_rc | schematic bias_cascode, gate_filter, mirror_trim, switch_driver; extracted dac_array | 69 s | passed |
-| step | ss_cold_low_rc | schematic bias_cascode, gate_filter, mirror_trim, switch_driver; extracted dac_array | 164 s | passed |
-| fullscale | ss_cold_low_rc | schematic bias_cascode, gate_filter, mirror_trim, switch_driver; extracted dac_array | 381 s | passed |
-| trim_block | ff_hot_high_rc | schematic mirror_trim | 5 s | passed |
-| compliance | ff_hot_high_rc | schematic bias_cascode, gate_filter, mirror_trim, switch_driver; extracted dac_array | 103 s | passed |
-| headroom | ff_hot_high_rc | schematic bias_cascode, dac_array, gate_filter, mirror_trim, switch_driver | 10 s | passed |
-| noise | ff_hot_high_rc | schematic bias_cascode, gate_filter, mirror_trim, switch_driver; extracted dac_array | 79 s | passed |
-| step | ff_hot_high_rc | schematic bias_cascode, gate_filter, mirror_trim, switch_driver; extracted dac_array | 168 s | passed |
-| fullscale | ff_hot_high_rc | schematic bias_cascode, gate_filter, mirror_trim, switch_driver; extracted dac_array | 347 s | passed |
-| headroom | tt | schematic bias_cascode, dac_array, gate_filter, mirror_trim, switch_driver | 10 s | passed |
-| headroom | ss_cold | schematic bias_cascode, dac_array, gate_filter, mirror_trim, switch_driver | 21 s | passed |
-| headroom | ff_hot | schematic bias_cascode, dac_array, gate_filter, mirror_trim, switch_driver | 8 s | passed |
+| trim_block | ss_hot | schematic mirror_trim | 2 s | passed |
+| compliance | ss_hot | schematic mirror_trim; extracted bias_cascode, dac_array, gate_filter, switch_driver | 28 s | passed |
+| headroom | ss_hot | schematic bias_cascode, dac_array, gate_filter, mirror_trim, switch_driver | 6 s | passed |
+| noise | ss_hot | schematic mirror_trim; extracted bias_cascode, dac_array, gate_filter, switch_driver | 34 s | passed |
+| step | ss_hot | schematic mirror_trim; extracted bias_cascode, dac_array, gate_filter, switch_driver | 84 s | passed |
+| fullscale | ss_hot | schematic mirror_trim; extracted bias_cascode, dac_array, gate_filter, switch_driver | 113 s | passed |
+| trim_block | ff_hot_1v62 | schematic mirror_trim | 2 s | passed |
+| compliance | ff_hot_1v62 | schematic mirror_trim; extracted bias_cascode, dac_array, gate_filter, switch_driver | 30 s | passed |
+| headroom | ff_hot_1v62 | schematic bias_cascode, dac_array, gate_filter, mirror_trim, switch_driver | 5 s | passed |
+| noise | ff_hot_1v62 | schematic mirror_trim; extracted bias_cascode, dac_array, gate_filter, switch_driver | 35 s | passed |
+| step | ff_hot_1v62 | schematic mirror_trim; extracted bias_cascode, dac_array, gate_filter, switch_driver | 82 s | passed |
+| fullscale | ff_hot_1v62 | schematic mirror_trim; extracted bias_cascode, dac_array, gate_filter, switch_driver | 119 s | passed |
+| trim_block | ff_cold | schematic mirror_trim | 2 s | passed |
+| compliance | ff_cold | schematic mirror_trim; extracted bias_cascode, dac_array, gate_filter, switch_driver | 46 s | passed |
+| headroom | ff_cold | schematic bias_cascode, dac_array, gate_filter, mirror_trim, switch_driver | 9 s | passed |
+| noise | ff_cold | schematic mirror_trim; extracted bias_cascode, dac_array, gate_filter, switch_driver | 38 s | passed |
+| step | ff_cold | schematic mirror_trim; extracted bias_cascode, dac_array, gate_filter, switch_driver | 96 s | passed |
+| fullscale | ff_cold | schematic mirror_trim; extracted bias_cascode, dac_array, gate_filter, switch_driver | 119 s | passed |
+| trim_block | ss_cold_low_rc | schematic mirror_trim | 1 s | passed |
+| compliance | ss_cold_low_rc | schematic mirror_trim; extracted bias_cascode, dac_array, gate_filter, switch_driver | 76 s | passed |
+| headroom | ss_cold_low_rc | schematic bias_cascode, dac_array, gate_filter, mirror_trim, switch_driver | 10 s | passed |
+| noise | ss_cold_low_rc | schematic mirror_trim; extracted bias_cascode, dac_array, gate_filter, switch_driver | 41 s | passed |
+| step | ss_cold_low_rc | schematic mirror_trim; extracted bias_cascode, dac_array, gate_filter, switch_driver | 104 s | passed |
+| fullscale | ss_cold_low_rc | schematic mirror_trim; extracted bias_cascode, dac_array, gate_filter, switch_driver | 115 s | passed |
+| trim_block | ff_hot_high_rc | schematic mirror_trim | 2 s | passed |
+| compliance | ff_hot_high_rc | schematic mirror_trim; extracted bias_cascode, dac_array, gate_filter, switch_driver | 37 s | passed |
+| headroom | ff_hot_high_rc | schematic bias_cascode, dac_array, gate_filter, mirror_trim, switch_driver | 6 s | passed |
+| noise | ff_hot_high_rc | schematic mirror_trim; extracted bias_cascode, dac_array, gate_filter, switch_driver | 36 s | passed |
+| step | ff_hot_high_rc | schematic mirror_trim; extracted bias_cascode, dac_array, gate_filter, switch_driver | 84 s | passed |
+| fullscale | ff_hot_high_rc | schematic mirror_trim; extracted bias_cascode, dac_array, gate_filter, switch_driver | 121 s | passed |
+| headroom | tt | schematic bias_cascode, dac_array, gate_filter, mirror_trim, switch_driver | 6 s | passed |
+| headroom | ss_cold | schematic bias_cascode, dac_array, gate_filter, mirror_trim, switch_driver | 12 s | passed |
+| headroom | ff_hot | schematic bias_cascode, dac_array, gate_filter, mirror_trim, switch_driver | 6 s | passed |
