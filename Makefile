@@ -125,7 +125,7 @@ DRAW = magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(basename $@
 	grep '^$(notdir $(basename $@)): ' $(basename $@).log || { echo "magic: $< printed no summary"; exit 1; }; \
 	test -s $@
 
-build/layout/dac_array.mag: layout/dac_array.tcl
+build/layout/dac_array.mag: layout/dac_array.tcl layout/draw.tcl
 	@mkdir -p $(@D)
 	@echo "magic: $<"
 	@$(DRAW)

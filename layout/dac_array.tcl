@@ -1,6 +1,6 @@
 # Meanta current array
 
-set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
 file mkdir $root/build/layout
 cd $root/build/layout
 file delete {*}[glob -nocomplain *.mag *.gds]
@@ -19,12 +19,9 @@ set slot_pitch 0.35
 set slot_base 5.75
 set xl 2.29
 
-# Rectangles are given in cell coordinates and land in the current row, mirrored or not
+# Rectangles are given in cell coordinates and land in the current row, mirrored or not. This rect
+# replaces the shared one, so the shared vias land in the row too.
 set frame {0 0 0}
-
-proc um {value} {
-    return [format %.3f [expr {round($value * 200) / 200.0}]]
-}
 
 proc rect {layer x0 y0 x1 y1} {
     lassign $::frame base height flip
@@ -35,19 +32,6 @@ proc rect {layer x0 y0 x1 y1} {
     }
     box [um $x0]um [um $y0]um [um $x1]um [um $y1]um
     paint $layer
-}
-
-# Draw a via with metal pads of its own, so that every cell is clean by itself
-proc via1 {x y} {
-    rect m1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-    rect m2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-proc via2 {x y} {
-    rect m2 [expr {$x - 0.185}] [expr {$y - 0.14}] [expr {$x + 0.185}] [expr {$y + 0.14}]
-    rect m3 [expr {$x - 0.2}] [expr {$y - 0.3}] [expr {$x + 0.2}] [expr {$y + 0.3}]
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
 
 # Paint a via over the whole overlap of a track and a trunk, less the metal surround

@@ -126,7 +126,7 @@ You need the SKY130 PDK at `$PDK_ROOT`, ngspice, xschem, Magic, Netgen, KLayout,
 | `make` | netlists the leaf cells from their xschem schematics, checks the typed array netlist against its generator, draws the array and the four other leaves, and runs the main job: the codes testbench at typical with the drawn leaves extracted, which prints `error_lsb` |
 | `make test` | runs the Python tests, then `signoff run` on every configuration in `signoff/`: the macro on six cores beside the five drawn leaves, which run one after another on two; each run's output is kept in `build/signoff-logs/` and printed when it ends |
 
-`.ci/run` installs what these use and calls `make test`. The longer runs stay outside CI, and each records its results, failures included, under `doc/`:
+`.ci/run` installs what these use, prints the open items in `signoff/pending`, and calls `make test`. The longer runs stay outside CI, and each records its results, failures included, under `doc/`:
 
 | Command | Record | What it runs |
 |---|---|---|
