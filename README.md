@@ -154,7 +154,7 @@ The trim resolution depends on the reference. From the trim law, near 8.00 uA on
 | `spice/meanta.spice` | the top level, hand-written SPICE |
 | `model/meanta.va` | the behavioural model, Verilog-A |
 | `spice/dac_array.spice` | the current array's schematic netlist, typed by `spice/dac_array.py` |
-| `layout/` | the Magic scripts that draw the current array and the four other leaves, and the drawing procedures that the leaves share |
+| `layout/` | the Magic scripts that draw the current array and the four other leaves, and the drawing procedures that they share |
 | `spice/mirror_trim_units.py` | types the drawn trim mirror's LVS netlist, every trim unit its own chain, from the schematic's |
 | `benches/` | ngspice testbenches and the command benches (`fullscale.py`, `noise.py`, `carry.py`, `gline_charge.py`, `model.py`, and `gate_line.py` and `noise_split.py` outside CI) |
 | `meanta/` | the trim procedure, the linearity arithmetic, the measurement code of the command benches and the trim-yield record |
