@@ -2,13 +2,17 @@
 
 .include ../spice/meanta.spice
 
-* The default solver, because with KLU this transient held its step near 75 ns after the supply
-* ramp, where the default solver takes the 10 us allowed
+* No .option klu: with KLU this transient held its step near 75 ns after the supply ramp, where the
+* default solver takes the 10 us allowed
 
 * Defaults. powered=0 ramps VDD and IREF from zero, powered=1 starts at the final levels. FAST starts
-* at fast_start, falls at release, rises again at raise and falls again at write_release.
+* at fast_start, falls at release, rises again at raise and falls again at write_release. The holds
+* and the release wait are the production trim's with FAST: 1 ms after power-up, 0.3 ms after a
+* write, 0.1 ms after FAST falls.
 .param iref=1u powered=0 edge=10u fast_start=1 release=1m raise=1.1m write_release=1.41m fast_edge=1n
-.param trim_start=12 trim_write=28 write_at=1.11m trim_edge=1n
+.param trim_start=12 trim_write=28 write_at=1.11m trim_edge=1n release_wait=0.1m stop=1.61m
+.csparam release={release} raise={raise} write_at={write_at} write_release={write_release}
+.csparam release_wait={release_wait} stop={stop}
 
 * supply and reference, ramping together
 vdd vdd 0 pwl(0 {powered*vdd} {edge} {vdd})
@@ -67,14 +71,7 @@ xdut vdd 0 iref code7 code6 code5 code4 code3 code2 code1 code0 trim4 trim3 trim
 set num_threads=1
 option method=gear
 
-* Set the times, in seconds, and the band. The holds and the release wait are the production
-* trim's with FAST: 1 ms after power-up, 0.3 ms after a write, 0.1 ms after FAST falls.
-let release = 1e-3
-let raise = 1.1e-3
-let write_at = 1.11e-3
-let write_release = 1.41e-3
-let release_wait = 0.1e-3
-let stop = 1.61e-3
+* Step limit and band
 let max_step = 10e-6
 let band_lsb = 0.5
 

@@ -228,7 +228,8 @@ write {folder}/split{tag}.raw
             "top": [[path, group_of(path, selected, roles), float(totals[path][column]) * 1e12] for path in top],
         }
         print(f"noise_split: {frequency:g} Hz{tag}: groups {split_pa:.4g}, total {total * 1e12:.4g} pA/rtHz", flush=True)
-    return {"netlist": str(cells_file), "kind": kind, "trim_code": trim_code, "resistance_mohm": resistance / 1e6,
+    return {"netlist": str(cells_file), "kind": kind, "extracted": sorted(cells.extracted(netlist.expanded(cells_file))),
+            "trim_code": trim_code, "resistance_mohm": resistance / 1e6,
             "simulated_mohm": sum(entry["model_ohms"] for entry in resistors) / 1e6,
             "temp_c": temp_c, "devices": len(totals), "transfer_1hz": noise.at_frequency(transfer_frequencies, transfer, 1.0),
             "frequencies": figures}
@@ -248,6 +249,8 @@ def read_runs(folders):
             try:
                 runs[corner] = json.loads(path.read_text())
                 for tag in ("", "_schematic"):
+                    if not isinstance(runs[corner][tag]["extracted"], list):
+                        raise RuntimeError(f"{path} does not list the extracted leaves")
                     for name in FREQUENCIES:
                         if set(runs[corner][tag]["frequencies"][name]["groups"]) != set(GROUPS):
                             raise RuntimeError(f"{path} holds other groups than {', '.join(GROUPS)}")
@@ -362,6 +365,16 @@ def device_name(path):
     return ".".join(part for part in path.split(".")[1:] if not part.startswith("msky130"))
 
 
+def netlists_sentence(extracted):
+    """Which leaves the configured run simulated extracted, and which on their schematics."""
+    schematic = [leaf for leaf in cells.LEAVES if leaf not in extracted]
+    if not extracted:
+        return "Every leaf is simulated from its schematic."
+    if not schematic:
+        return f"Every leaf is extracted ({', '.join(extracted)})."
+    return f"The leaves {', '.join(extracted)} are extracted, and {', '.join(schematic)} simulated from the schematic."
+
+
 def report(runs, command, folders, limits):
     """The record in Markdown, its first line naming its generator."""
     limit = limits["10hz"]
@@ -404,8 +417,7 @@ def report(runs, command, folders, limits):
     lines += [
         "",
         f"The figures come from `{command}`, run folder `{', '.join(str(folder) for folder in folders)}`, at trim code "
-        f"{typical['trim_code']:.0f}. The gate filter, cascode bias and switch drivers are extracted with the "
-        "array, and the trim mirror is simulated from its schematic.",
+        f"{typical['trim_code']:.0f}. {netlists_sentence(typical['extracted'])}",
         "",
         f"## Noise at tt, {kind} array",
         "",

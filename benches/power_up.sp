@@ -43,8 +43,9 @@ rtrim2 st2 trim2 1k
 rtrim1 st1 trim1 1k
 rtrim0 st0 trim0 1k
 
-* FAST held low, so the filter is in throughout
-vfast fast 0 0
+* FAST held low through 1 kOhm, so the filter is in throughout
+vfast sfast 0 0
+rfast sfast fast 1k
 
 xdut vdd 0 iref code7 code6 code5 code4 code3 code2 code1 code0 trim4 trim3 trim2 trim1 trim0 fast out meanta
 

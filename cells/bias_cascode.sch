@@ -10,8 +10,10 @@ Three W 3.30 L 18.3 segments
 W/L is 1/4.07 of the 32-cell
 reference, just below a quarter.
 It is fed 1.5 times the reference
-current to keep V_DS2 - V_DSAT2
-at 50 mV or more.} 460 -300 0 0 0.25 0.25 {}
+current. W 3.30 rather than 3.04
+shares the stack, so that M2 and M4
+both keep V_DS - V_DSAT at 50 mV
+or more at every corner.} 460 -300 0 0 0.25 0.25 {}
 T {30 x 30 um MIM, about 1.8 pF
 Holds VCAS against switch kicks} 920 -270 0 0 0.25 0.25 {}
 N 320 -270 320 -250 {lab=n1}

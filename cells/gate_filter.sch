@@ -18,7 +18,9 @@ leakage or gmin current reaches GLINE.
 With FAST high it bypasses the resistor chain, and GLINE follows
 GREF through the reference's 1/gm in about 10 us.} 1180 -620 0 0 0.25 0.25 {}
 T {NF1/PF1 and NF2/PF2, minimum inverters
-that drive MS's gate fully to VDD or VSS} 420 -620 0 0 0.25 0.25 {}
+that drive MS's gate fully to VDD or VSS.
+PMOS W 0.84, twice the NMOS, for a
+threshold near mid-supply.} 420 -620 0 0 0.25 0.25 {}
 T {39 MIM units of 30 x 30 um, 70 pF
 With about 30 pF of array gate
 the corner is near 9 Hz.} 1860 0 0 0 0.25 0.25 {}

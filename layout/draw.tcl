@@ -35,6 +35,21 @@ proc via2 {x y} {
     rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
 
+# Generate a kit device cell once for each set of parameters and return its name. gencell lands a
+# device by its lower-left corner, which differs between variants, so copies go in with place.
+proc generate {device args} {
+    global generated
+    set key [list $device {*}$args]
+    if {![info exists generated($key)]} {
+        box 0 0 0 0
+        magic::gencell sky130::$device probe {*}$args
+        set generated($key) [instance list celldef probe]
+        select cell probe
+        delete
+    }
+    return $generated($key)
+}
+
 # Place a generated cell by its origin, naming the instance when a name is given
 proc place {cell x y {name ""}} {
     box [um $x]um [um $y]um [um $x]um [um $y]um

@@ -43,16 +43,6 @@ proc tap {kind x0 y0 x1 y1} {
     rect mcon $x0 $y0 $x1 $y1
 }
 
-# Generate a kit device cell and return its name, without keeping the probe instance
-proc generate {device args} {
-    box 0 0 0 0
-    magic::gencell sky130::$device probe {*}$args
-    set cell [instance list celldef probe]
-    select cell probe
-    delete
-    return $cell
-}
-
 # Bounding box of one layer in a generated cell (um, cell coordinates)
 proc extent {cell layer} {
     load $cell

@@ -26,19 +26,15 @@ proc hstrap {layer y x0 x1 {half 0.2}} {
     rect $layer [expr {min($x0, $x1)}] [expr {$y - $half}] [expr {max($x0, $x1)}] [expr {$y + $half}]
 }
 
-# Generate each kit device once and place its copies by their origin. gencell lands a device
-# by its lower-left corner, which differs between variants, so the copies go in with getcell.
-proc device {model args} {
-    global devices
-    set key [list $model {*}$args]
-    if {![info exists devices($key)]} {
-        box 0 0 0 0
-        magic::gencell sky130::sky130_fd_pr__$model scratch {*}$args guard 0
-        select cell scratch
-        set devices($key) [instance list celldef]
-        delete
+# Draw a substrate or n-well tap row between x0 and x1, centred on y, with metal1 over it
+proc tap_row {kind x0 x1 y} {
+    lassign [expr {$kind eq "p" ? {psd psc} : {nsd nsc}}] diffusion contact
+    rect $diffusion $x0 [expr {$y - 0.2}] $x1 [expr {$y + 0.2}]
+    foreach layer [list $contact mcon] {
+        rect $layer [expr {$x0 + 0.12}] [expr {$y - 0.085}] [expr {$x1 - 0.12}] [expr {$y + 0.085}]
     }
-    return $devices($key)
+    rect li [expr {$x0 + 0.04}] [expr {$y - 0.085}] [expr {$x1 - 0.04}] [expr {$y + 0.085}]
+    rect m1 [expr {$x0 + 0.09}] [expr {$y - 0.15}] [expr {$x1 - 0.09}] [expr {$y + 0.15}]
 }
 
 load mirror_trim
@@ -293,7 +289,7 @@ array set pad_high {0.42 0.6 0.84 0.855}
 # the join's x and the columns' x.
 proc fingers {model w count x y} {
     global pad_low pad_high
-    place [device $model w $w l 0.15 nf $count] $x $y
+    place [generate sky130_fd_pr__$model w $w l 0.15 nf $count guard 0] $x $y
     set step [expr {$count == 1 ? 0.44 : 0.48}]
     set columns {}
     for {set j 0} {$j <= $count} {incr j} {
@@ -387,10 +383,7 @@ foreach {name count drain gate source} $switches {
 set switch_right $x
 
 # Tap the substrate under the switch row
-rect psd [expr {$switch_x + 3.0}] [expr {$tap_y - 0.2}] [expr {$switch_right - 1.0}] [expr {$tap_y + 0.2}]
-rect psc [expr {$switch_x + 3.12}] [expr {$tap_y - 0.085}] [expr {$switch_right - 1.12}] [expr {$tap_y + 0.085}]
-rect li [expr {$switch_x + 3.04}] [expr {$tap_y - 0.085}] [expr {$switch_right - 1.04}] [expr {$tap_y + 0.085}]
-rect mcon [expr {$switch_x + 3.12}] [expr {$tap_y - 0.085}] [expr {$switch_right - 1.12}] [expr {$tap_y + 0.085}]
+tap_row p [expr {$switch_x + 3.0}] [expr {$switch_right - 1.0}] $tap_y
 rect m1 $vss_x [expr {$tap_y - 0.15}] [expr {$switch_right - 1.09}] [expr {$tap_y + 0.15}]
 narrow_via1 $vss_x $tap_y
 
@@ -418,18 +411,9 @@ for {set bit 0} {$bit < 5} {incr bit} {
 }
 set inverter_left [expr {$inverter_x - 1.2}]
 set inverter_right [expr {$last_inverter + 0.8}]
-set y [expr {$inverter_n_y - 1.2}]
-rect psd $inverter_left [expr {$y - 0.2}] $inverter_right [expr {$y + 0.2}]
-rect psc [expr {$inverter_left + 0.12}] [expr {$y - 0.085}] [expr {$inverter_right - 0.12}] [expr {$y + 0.085}]
-rect li [expr {$inverter_left + 0.04}] [expr {$y - 0.085}] [expr {$inverter_right - 0.04}] [expr {$y + 0.085}]
-rect mcon [expr {$inverter_left + 0.12}] [expr {$y - 0.085}] [expr {$inverter_right - 0.12}] [expr {$y + 0.085}]
-rect m1 [expr {$inverter_left + 0.09}] [expr {$y - 0.15}] [expr {$inverter_right - 0.09}] [expr {$y + 0.15}]
+tap_row p $inverter_left $inverter_right [expr {$inverter_n_y - 1.2}]
 rect nwell [expr {$inverter_left - 0.3}] 23.6 [expr {$inverter_right + 0.3}] 27.9
-rect nsd $inverter_left [expr {$vdd2_y - 0.2}] $inverter_right [expr {$vdd2_y + 0.2}]
-rect nsc [expr {$inverter_left + 0.12}] [expr {$vdd2_y - 0.085}] [expr {$inverter_right - 0.12}] [expr {$vdd2_y + 0.085}]
-rect li [expr {$inverter_left + 0.04}] [expr {$vdd2_y - 0.085}] [expr {$inverter_right - 0.04}] [expr {$vdd2_y + 0.085}]
-rect mcon [expr {$inverter_left + 0.12}] [expr {$vdd2_y - 0.085}] [expr {$inverter_right - 0.12}] [expr {$vdd2_y + 0.085}]
-rect m1 [expr {$inverter_left + 0.09}] [expr {$vdd2_y - 0.15}] [expr {$inverter_right - 0.09}] [expr {$vdd2_y + 0.15}]
+tap_row n $inverter_left $inverter_right $vdd2_y
 
 # Fold mirror row in common centroid, each device above its cascode. The two P1, two P2 and
 # three P5 share one drain node each in the schematic, so the nodes are joined in metal3.
@@ -446,8 +430,8 @@ set fold_left [expr {$switch_x + 3.5}]
 set fold_trunk_x [expr {$switch_x + 1.3}]
 set pcas_x [expr {$switch_x + 2.3}]
 set fold_pitch 18.0
-set mirror [device pfet_01v8 w 64 l 16 nf 1 botc 0]
-set cascode [device pfet_01v8 w 4 l 0.5 nf 1 topc 0]
+set mirror [generate sky130_fd_pr__pfet_01v8 w 64 l 16 nf 1 botc 0 guard 0]
+set cascode [generate sky130_fd_pr__pfet_01v8 w 4 l 0.5 nf 1 topc 0 guard 0]
 set index 0
 foreach name $fold_order {
     set xm [expr {$fold_left + 9.47 + $fold_pitch * $index}]
@@ -495,7 +479,7 @@ foreach node {p5 p1 p2} {
 # PK diode beside the last cascode, its left column on the gate pad and its right on VDD
 set pk_x [expr {$output_right + 0.115 + 1.0 + 2.8}]
 set pk_y [expr {$cascode_y - 2.255 + 0.935}]
-place [device pfet_01v8 w 1 l 5 nf 1] $pk_x $pk_y
+place [generate sky130_fd_pr__pfet_01v8 w 1 l 5 nf 1 guard 0] $pk_x $pk_y
 rect m1 [expr {$pk_x - 2.76}] [expr {$pk_y - 0.935}] [expr {$pk_x - 2.48}] [expr {$pk_y - 0.5}]
 set vdd_trunk_x [expr {$pk_x + 2.97 + 1.0}]
 narrow_via1 [expr {$pk_x + 2.645}] $pk_y

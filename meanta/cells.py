@@ -39,6 +39,12 @@ def leaf_schematic(leaf):
     return path
 
 
+def missing_leaves(text):
+    """The schematic netlists of the leaves that a cells file's text does not define."""
+    kept = defined(text)
+    return [leaf_schematic(leaf) for leaf in LEAVES if leaf not in kept]
+
+
 def schematic_cells(configured, folder):
     """A cells file with every drawn leaf put back on its schematic, and the leaves that the configuration
     leaves out added on theirs.
@@ -55,8 +61,7 @@ def schematic_cells(configured, folder):
     removed_names = [name for leaf in drawn for name in LEAVES[leaf]]
     text, _ = netlist.without_subckts(text, removed_names)
     text = EXTRACTED.sub("*", text)
-    kept = defined(text)
-    includes = [leaf_schematic(leaf) for leaf in LEAVES if leaf not in kept]
+    includes = missing_leaves(text)
     written = "* Cells on their schematics\n" + text + "".join(f".include {path}\n" for path in includes)
     check_schematic(written, configured)
     path = pathlib.Path(folder) / "schematic_cells.spice"
@@ -86,8 +91,7 @@ def configured_cells(configured, folder):
     second value says whether the array is on its schematic, in which case the deck includes ARRAY_WIRES.
     """
     text = netlist.expanded(configured)
-    kept = defined(text)
-    includes = [leaf_schematic(leaf) for leaf in LEAVES if leaf not in kept]
+    includes = missing_leaves(text)
     if not includes:
         return pathlib.Path(configured), "dac_array" not in extracted(text)
     path = pathlib.Path(folder) / "configured_cells.spice"

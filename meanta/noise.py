@@ -1,6 +1,5 @@
 """Output noise with the silent filter resistor added"""
 
-import math
 import pathlib
 import warnings
 

@@ -272,7 +272,8 @@ def test_progress_lines_can_be_silenced(caplog):
 
 
 # fast_power_up testbench at ss_cold, its slowest corner, in ms: the power-up to 0.5 LSB with FAST
-# high until 1 ms, and the write of code 31 over code 0 to 0.5 LSB with FAST high
+# high until 1 ms, and the write of trim code 28 over code 12, 16 codes as in the search's first
+# write, to 0.5 LSB with FAST high
 FAST_POWER_UP_MS = 0.334
 FAST_WRITE_MS = 0.104
 FAST_TAU_MS = 0.03

@@ -16,7 +16,7 @@ Meanta is an 8-bit current-sinking DAC hard macro on SKY130. It cancels ambient 
 
 The 1 uA from the host enters an NMOS input diode of 66 units. Each unit is 21 segments of W 0.42 um, L 18.3 um in series (the leaf `trim_unit`), for about 0.2% matching. The diode's copies, a base branch of 54 units and binary branches of 1, 2, 4, 8 and 16 units, sum to I_t = IREF (54 + k) / 66 for trim code k. Each copy sits behind an identical steering pair, so a cleared bit sends its current to VDD and every branch node stays put. A cascoded PMOS mirror of W 64 um, L 16 um devices folds I_t into the reference, 32 unit cells placed in the array, and sources 1.5 I_t into the bias diode. The fold devices are that large because their mismatch, not the trim units', decides whether a part with a reference 20% off can still be trimmed.
 
-The array cell is a unit source M2 (three W 0.42 um, L 18.3 um segments in series, because the kit's models stop at L 20.2 um), a cascode M4 and an NMOS switch pair that steers 31.4 nA to OUT or to VDD. The cascode gate comes from the high-swing bias diode M5, sized just below a quarter of the W/L of the 32-cell reference and fed 1.5 times its current. M5 is 1/4.07 of the reference's W/L, which shares the stack so that M2 keeps 79.9 mV or more above its saturation voltage and M4 57.4 mV or more at every corner and crossing (headroom testbench, schematic), and the cell's output resistance approaches gm ro^2 down to 0.55 V at OUT. A 180 MOhm res_xhigh_po and 70 pF of MIM filter the gate line (corner near 9 Hz by hand calculation), which sets the output noise at 1 kHz. While FAST is high, a minimum nfet_01v8 across the filter resistor lets GLINE follow GREF through the reference's own 1/gm in about 10 us, so the macro settles after power-up and after a trim write in about a millisecond rather than in 13 to 27 ms time constants. The switch sits in an isolated p-well over deep n-well at VDD with its body on GREF, so both of its junctions see V(GLINE) - V(GREF), about 0 V, and no leakage reaches GLINE when it is off. The switch drivers skew their last stages so that the complementary gates cross high and one switch of a pair always conducts.
+The array cell is a unit source M2 (three W 0.42 um, L 18.3 um segments in series, because the kit's models stop at L 20.2 um), a cascode M4 and an NMOS switch pair that steers 31.4 nA to OUT or to VDD. The cascode gate comes from the high-swing bias diode M5, sized just below a quarter of the W/L of the 32-cell reference and fed 1.5 times its current. M5 is 1/4.07 of the reference's W/L, which shares the stack so that M2 keeps 79.9 mV or more above its saturation voltage and M4 57.4 mV or more at every corner and crossing (headroom testbench on the schematic, `make crossings`), and the cell's output resistance approaches gm ro^2 down to 0.55 V at OUT. A 180 MOhm res_xhigh_po and 70 pF of MIM filter the gate line (corner near 9 Hz by hand calculation), which sets the output noise at 1 kHz. While FAST is high, a minimum nfet_01v8 across the filter resistor lets GLINE follow GREF through the reference's own 1/gm in about 10 us, so the macro settles after power-up and after a trim write in about a millisecond rather than in 13 to 27 ms time constants. The switch sits in an isolated p-well over deep n-well at VDD with its body on GREF, so both of its junctions see V(GLINE) - V(GREF), about 0 V, and no leakage reaches GLINE when it is off. The switch drivers skew their last stages so that the complementary gates cross high and one switch of a pair always conducts.
 
 The macro holds no logic. CODE and TRIM drive the transistor-level switch drivers and steering pairs directly, so no logic fault applies and none is planted. Nor does it hold a feedback amplifier or a self-biased block, because every bias derives from the current into IREF, so no stability or start-up row applies. The power-up transient starts from zero with VDD and IREF ramping together, and every node reaches its DC value (record of power-up and trim settling).
 
@@ -56,7 +56,7 @@ Each other leaf has a Magic script of its own under `layout/`, which shares a fe
 | bias_cascode | M5's three W 3.30 um segments stacked under its 30 x 30 um MIM | 1,032 um² | compliance at most 0.5% (the macro with the array on its schematic) |
 | switch_driver | four columns, each a PMOS over its NMOS | 60 um² | settling of the 0-to-255 step within 3 us |
 
-The areas are each configuration's `CELL.area_um2`, the bounding box of the GDS that Magic writes. The drawn leaves add 0.131 mm² to the array's 0.058 mm², so the blocks take about 0.19 mm² before the top-level wiring. In the macro's configuration the filter, bias and drivers are simulated extracted with the array. The trim mirror stays on its schematic there, because ngspice takes about 4 minutes and 3 GB to set up its 3,507 extracted segments in every testbench (note on simulating the trim mirror unit by unit), and that item is open in `signoff/pending`. Its schematic gives each branch of N units one chain whose segments take N as their multiplier. `spice/mirror_trim_units.py` types the drawn topology, every unit its own chain, from that netlist for LVS.
+The areas are each configuration's `CELL.area_um2` in the CI sign-off run, the bounding box of the GDS that Magic writes. The drawn leaves add 0.131 mm² to the array's 0.058 mm², so the blocks take about 0.19 mm² before the top-level wiring. In the macro's configuration the filter, bias and drivers are simulated extracted with the array. The trim mirror stays on its schematic there, because ngspice takes about 4 minutes and 3 GB to set up its 3,507 extracted segments in every testbench (note on simulating the trim mirror unit by unit), and that item is open in `signoff/pending`. Its schematic gives each branch of N units one chain whose segments take N as their multiplier. `spice/mirror_trim_units.py` types the drawn topology, every unit its own chain, from that netlist for LVS.
 
 Magic's extraction counts the MIM's metal4 top plates over the metal3 bottom plate as about 3.2 pF of extra capacitance from GLINE to VSS, about 4.5% of the MIM, because the kit's Magic technology orders the MIM layer above metal5. The extracted filter therefore reads its resistor noise slightly low, and the schematic figure, which has no such term, is the higher of the two noise rows.
 
@@ -142,7 +142,7 @@ You need the SKY130 PDK at `$PDK_ROOT`, ngspice, xschem, Magic, Netgen, KLayout,
 
 `meanta/trim.py` holds the tester's procedure. It waits 260 ms after power-up and 160 ms after each trial code. The gate line settles with a time constant of 13.1 ms at ff_hot, 19.3 ms at tt and 27.4 ms at ss_cold, and at ss_cold the output current needs 226 ms after power-up and 132 ms after the search's first write to come within 0.5 LSB (`make gate-line`, extracted array, record of power-up and trim settling). It searches the five bits from the MSB, measures the result and its upper neighbour, and keeps the one nearer 8.00 uA. A reading that is missing, not finite or outside 4 to 14 uA fails the part, and so does a search that ends on code 0 or 31 without bracketing the target. The chosen code is re-measured and must lie within 8.00 uA +/-1.1% before it is programmed. A failed part raises `TrimError`, and nothing is programmed for it. The procedure takes the tester's `measure`, `apply`, `program` and `wait` as callbacks.
 
-Give it a fifth callback, `fast`, that drives the FAST pin, and the procedure uses the fast-settle mode. It holds FAST high for 1 ms after power-up and for 0.3 ms after each trial code, lowers FAST and waits 0.1 ms before every reading, so no reading is ever taken with the filter bypassed. At ss_cold the output settles in 0.334 ms after power-up and 0.104 ms after a write of 16 trim codes with FAST high (fast_power_up testbench, extracted leaves), so each hold keeps about three times the slowest settling. The waits of a whole trim, eight readings, add up to 4.3 ms with FAST against 1.54 s without it. A `fast` callback that raises fails the part, and nothing is programmed for it.
+Give it a fifth callback, `fast`, that drives the FAST pin, and the procedure uses the fast-settle mode. It holds FAST high for 1 ms after power-up and for 0.3 ms after each trial code, lowers FAST and waits 0.1 ms before every reading, so no reading is ever taken with the filter bypassed. At ss_cold the output settles in 0.334 ms after power-up and 0.104 ms after a write of 16 trim codes with FAST high (fast_power_up testbench in the CI sign-off run, extracted leaves), so each hold keeps about three times the slowest settling. The waits of a whole trim, eight readings, add up to 4.3 ms with FAST against 1.54 s without it. A `fast` callback that raises fails the part, and nothing is programmed for it.
 
 The trim resolution depends on the reference. From the trim law, near 8.00 uA one trim step is 8.00 uA / (54 + k), which is 1.20% at IREF 0.80 uA (code 29), 1.52% at 1.00 uA (code 12) and 1.82% at 1.20 uA (code 1). The procedure keeps the nearer of two codes, so the trim itself leaves at most 0.6%, 0.8% and 0.9% of error at those references.
 

@@ -111,7 +111,7 @@ You must not measure OUT while FAST is high. The filter is then bypassed, and th
 | | Without FAST | With FAST |
 |---|---|---|
 | Power-up to 0.5 LSB, ss_cold | 221.4 ms (power_up testbench, run before the filter was drawn) | 0.334 ms |
-| Waits of the production trim, eight readings | 1.54 s | 4.3 ms |
+| Waits of the production trim, eight readings (the sum of the procedure's waits, no simulation) | 1.54 s | 4.3 ms |
 
 ## Power-up and trim writes without FAST
 

@@ -10,7 +10,7 @@ The noise_split testbench runs ngspice's .noise with a summary point (its pts_pe
 
 The filter resistors' res_xhigh_po bodies are silent in .noise, so each resistor's 4kT/R is added through its own transfer to OUT, which a 1 TOhm probe resistor across it gives in the same .noise run, with R from a DC run at the corner and the kit's temperature coefficient applied, as in the noise testbench. The transfer of a 1 A AC current across the whole filter gives the filter's pole. A run fails when the devices do not add up to the .noise total within 1%, when the blocks with the resistor's term miss the noise testbench's total within 3%, or when any contribution is negative or not finite. The kit's models leave out the resistor's temperature coefficient, so the deck places a noiseless conductance across each resistor that brings it to its corrected R, and the filter's pole in these runs belongs to that R.
 
-The figures come from `signoff sim build/noisesplit.toml noise_split --corner tt,ff_hot --samples 0 --out build/signoff/noisesplit-record -j 2`, run folder `build/signoff/noisesplit-record`, at trim code 12. The gate filter, cascode bias and switch drivers are extracted with the array, and the trim mirror is simulated from its schematic.
+The figures come from `signoff sim build/noisesplit.toml noise_split --corner tt,ff_hot --samples 0 --out build/signoff/noisesplit-record -j 2`, run folder `build/signoff/noisesplit-record`, at trim code 12. The leaves bias_cascode, dac_array, gate_filter, switch_driver are extracted, and mirror_trim simulated from the schematic.
 
 ## Noise at tt, extracted array
 

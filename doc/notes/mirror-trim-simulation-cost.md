@@ -18,4 +18,4 @@ The macro already holds about 2,300 kit devices with the extracted array, so the
 
 ## Fix
 
-The schematic keeps each branch as one chain whose segments take the branch's unit count as mult, so the units of a branch share their inner series nodes. It carries the same nominal currents with 21 devices a branch, and the kit divides each segment's threshold mismatch by the square root of the count, so a branch matches as its units averaged. The drawn mirror has a strip for every unit, so its LVS netlist is typed from the schematic's by `spice/mirror_trim_units.py`, which writes each branch of N units as N single units on the same nets. The mirror is signed off alone in its own configuration on the extracted layout, where trim_block takes about 4 minutes a run, and the macro's configuration keeps the mirror on its schematic. That item stays open in the pending list.
+The schematic keeps each branch as one chain whose segments take the branch's unit count as mult, so the units of a branch share their inner series nodes. It carries the same nominal currents with 21 devices a branch, and the kit divides each segment's threshold mismatch by the square root of the count, so a branch matches as its units averaged. The drawn mirror has a strip for every unit, so its LVS netlist is typed from the schematic's by `spice/mirror_trim_units.py`, which writes each branch of N units as N single units on the same nets. The mirror is signed off alone in its own configuration on the extracted layout, where trim_block took 491 to 514 s a corner in CI, two corners at a time, and the macro's configuration keeps the mirror on its schematic. That item stays open in the pending list.
