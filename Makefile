@@ -17,7 +17,7 @@ build/.setup: requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	@mkdir -p build && touch $@
 
-netlists: setup $(NETLISTS) build/cells/mirror_trim_units.spice array
+netlists: setup $(NETLISTS) build/cells/mirror_trim_units.spice build/cells/meanta_macro.spice array
 
 # Netlist each leaf cell as a real .subckt; xschem exits non-zero on an open pin
 build/cells/%.spice: cells/%.sch cells/%.sym
@@ -31,6 +31,13 @@ build/cells/mirror_trim.spice: cells/trim_unit.sch cells/trim_unit.sym
 # The drawn mirror's LVS netlist, with each trim unit on its own, typed from the schematic's
 build/cells/mirror_trim_units.spice: build/cells/mirror_trim.spice spice/mirror_trim_units.py
 	$(PYTHON) spice/mirror_trim_units.py $< $@
+
+# The whole macro's LVS netlist: the top level over every leaf, the trim mirror unit by unit as drawn
+MACRO_LEAVES := build/cells/mirror_trim_units.spice build/cells/gate_filter.spice build/cells/bias_cascode.spice \
+	build/cells/switch_driver.spice build/cells/dac_array.spice
+
+build/cells/meanta_macro.spice: spice/meanta.spice $(MACRO_LEAVES)
+	cat $^ > $@
 
 # Type the array from its generator and fail if the committed copy differs
 array:
@@ -51,8 +58,9 @@ pytest: setup netlists layout model
 	$(PYTHON) -m pytest -v tests
 
 # Sign off every configuration, the macro beside the drawn leaves, which run one after another on two
-# of the eight cores. Each run's output is kept whole in its log and printed when the run ends.
-LEAF_CONFIGS := dac_array $(LEAVES)
+# of the eight cores. The flat macro follows the leaves, because each of its runs sets up the whole
+# extracted macro in about 5 GB. Each run's output is kept whole in its log and printed when the run ends.
+LEAF_CONFIGS := dac_array $(LEAVES) meanta_macro
 SIGNOFF_LOGS := build/signoff-logs
 SIGNOFF_RUN = mkdir -p $(SIGNOFF_LOGS); signoff run signoff/$(1).toml -j $(2) > $(SIGNOFF_LOGS)/$(1).log 2>&1; \
 	result=$$?; cat $(SIGNOFF_LOGS)/$(1).log; echo "signoff: signoff/$(1).toml exit $$result"; test $$result -eq 0
@@ -70,7 +78,7 @@ signoff-leaves:
 	  $(call SIGNOFF_RUN,$$config,2) || status=1; \
 	done; exit $$status
 
-test: pytest signoff
+test: pytest signoff check-capm check-antenna
 
 clean:
 	rm -rf build
@@ -116,7 +124,9 @@ PYTHON_EXE ?= $(PYTHON)
 # generators name their cells alike in every script
 LEAF_LAYOUTS := $(foreach leaf,$(LEAVES),build/layout/$(leaf)/$(leaf).mag)
 
-layout: build/layout/dac_array.mag $(LEAF_LAYOUTS) build/cells/dac_array.spice
+MACRO_LAYOUT := build/layout/meanta/meanta.mag
+
+layout: build/layout/dac_array.mag $(LEAF_LAYOUTS) $(MACRO_LAYOUT) build/cells/dac_array.spice
 
 # Magic echoes every box command, so its output goes to a log beside the cells, and only the
 # script's own summary, whose lines begin with the cell's name, is printed
@@ -136,10 +146,18 @@ $(LEAF_LAYOUTS): layout/$$(notdir $$(basename $$@)).tcl layout/draw.tcl
 	@echo "magic: $<"
 	@$(DRAW)
 
+# The macro's top cell places the drawn leaves, so it is drawn after them. Its script reads the
+# leaves' pins from their .mag files and writes the LEF beside the cell.
+$(MACRO_LAYOUT): layout/meanta.tcl layout/draw.tcl build/layout/dac_array.mag $(LEAF_LAYOUTS)
+	@mkdir -p $(@D)
+	@echo "magic: $<"
+	@$(DRAW)
+	@test -s $(@D)/meanta.lef || { echo "magic: $< wrote no LEF"; exit 1; }
+
 build/cells/dac_array.spice: build/cells/dac_unit.spice spice/dac_array.spice
 	cat build/cells/dac_unit.spice spice/dac_array.spice > $@
 
-layout-plot: doc/layout.png doc/leaves.png
+layout-plot: doc/layout.png doc/leaves.png doc/macro.png
 
 doc/layout.png: build/layout/dac_array.mag doc/plot_layout.py
 	$(PYTHON_EXE) doc/plot_layout.py $@ build/layout/dac_array.gds
@@ -147,6 +165,26 @@ doc/layout.png: build/layout/dac_array.mag doc/plot_layout.py
 # The four leaves side by side at one scale
 doc/leaves.png: $(LEAF_LAYOUTS) doc/plot_layout.py
 	$(PYTHON_EXE) doc/plot_layout.py $@ $(foreach leaf,$(LEAVES),build/layout/$(leaf)/$(leaf).gds)
+
+# The whole macro from the GDS that its drawing script writes
+doc/macro.png: $(MACRO_LAYOUT) doc/plot_layout.py
+	$(PYTHON_EXE) doc/plot_layout.py --macro $@ build/layout/meanta/meanta.gds
+
+# Layout checks that signoff's decks leave out: the kit's capm.10 on every drawn GDS, and Magic's
+# antenna rules on every drawn cell. Each antenna entry names the cell and then its folders, the
+# cell's own folder first, with commas between them. The extraction is written to build/antenna.
+CAPM_GDS := build/layout/dac_array.gds $(foreach leaf,$(LEAVES),build/layout/$(leaf)/$(leaf).gds)
+ANTENNA_CELLS := dac_array:build/layout $(foreach leaf,$(LEAVES),$(leaf):build/layout/$(leaf))
+
+.PHONY: check-capm check-antenna
+
+check-capm: layout
+	$(PYTHON_EXE) layout/capm_check.py $(CAPM_GDS)
+
+check-antenna: layout
+	@status=0; for entry in $(ANTENNA_CELLS); do \
+	  sh layout/antenna.sh build/antenna $${entry%%:*} $$(echo $${entry#*:} | tr , ' ') || status=1; \
+	done; exit $$status
 
 # Trim yield, outside CI: the trim mirror over 300 mismatch samples at tt, recorded in
 # doc/trim-yield.md. signoff exits non-zero when a sample misses a row, which the record

@@ -31,7 +31,9 @@ def main():
 
     # Measure the filter resistor and apply its temperature coefficient
     print("gate_line: filter resistance at the corner", flush=True)
-    model_resistance, resistance = noise.filter_resistance(folder, header, netlist, temp_c, os.environ.get("SIGNOFF_RES", "typ"))
+    _, resistors = noise.filter_resistances(folder, header, netlist, temp_c, os.environ.get("SIGNOFF_RES", "typ"), noise.cap_corner(header))
+    model_resistance = sum(entry["model_ohms"] for entry in resistors)
+    resistance = sum(entry["ohms"] for entry in resistors)
 
     # Read the gate line at each trim code
     print("gate_line: operating points and gate-line admittance at code 255", flush=True)

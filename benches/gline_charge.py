@@ -7,10 +7,11 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
-from meanta import coupling, netlist, ngspice  # noqa: E402
+from meanta import cells, coupling, netlist, ngspice  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 HELD = "GLINE"
+
 
 
 def instance_nets(text, subckt_name, instance):
@@ -22,14 +23,21 @@ def instance_nets(text, subckt_name, instance):
     raise ValueError(f"no instance {instance} in {subckt_name}")
 
 
+def macro_probes(top_ports):
+    """The bench's node name for each port of meanta, through the bench's xdut."""
+    bench_nets = instance_nets((ROOT / "benches" / "harness.spice").read_text(), "bench", "xdut")
+    if len(bench_nets) != len(top_ports):
+        raise ValueError("port counts of meanta differ from the bench's instance")
+    return {port.lower(): net.lower() for port, net in zip(top_ports, bench_nets)}
+
+
 def probes(array_ports):
     """The bench's node name for each port of dac_array, through the top level and the bench's xdut."""
     top_ports, top_body = netlist.subckt((ROOT / "spice" / "meanta.spice").read_text(), "meanta")
     array_nets = instance_nets("\n".join(top_body), "meanta", "xarr")
-    bench_nets = instance_nets((ROOT / "benches" / "macro.spice").read_text(), "bench", "xdut")
-    if len(array_nets) != len(array_ports) or len(bench_nets) != len(top_ports):
-        raise ValueError("port counts of dac_array or meanta differ from their instances")
-    outer = {port.lower(): net.lower() for port, net in zip(top_ports, bench_nets)}
+    if len(array_nets) != len(array_ports):
+        raise ValueError("port counts of dac_array differ from its instance")
+    outer = macro_probes(top_ports)
     names = {}
     for port, net in zip(array_ports, array_nets):
         names[port.lower()] = outer.get(net.lower(), f"xdut.{net.lower()}")
@@ -50,25 +58,34 @@ def control_lines(nodes):
 def main():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     header = os.environ["SIGNOFF_HEADER"]
-    cells = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
+    configured = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
 
-    # Read GLINE's coupling capacitors from the array's netlist
-    print("gline_charge: coupling capacitors of GLINE", flush=True)
-    ports, body = netlist.subckt(netlist.expanded(cells), "dac_array")
-    coupled = coupling.couplings(netlist.capacitors(body), HELD)
+    # Read GLINE's coupling capacitors from the flat macro's netlist, or else from the array's
+    text = netlist.expanded(configured)
+    flat = "meanta" in cells.extracted(text)
+    block = "meanta" if flat else "dac_array"
+    print(f"gline_charge: coupling capacitors of GLINE in the extracted {block}", flush=True)
+    ports, body = netlist.subckt(text, block)
+    capacitors = netlist.capacitors(body)
+    coupled = coupling.couplings(capacitors, HELD)
     coupled = {node: farads for node, farads in coupled.items() if node not in ("0", "vss")}
     if not coupled:
-        raise RuntimeError("the array's netlist holds no capacitor from GLINE to another net, so it is not extracted")
-    names = probes(ports)
-    nodes = {node: names.get(node, f"xdut.xarr.{node}") for node in coupled}
+        raise RuntimeError(f"the {block} netlist holds no capacitor from GLINE to another net, so it is not extracted")
+    if flat:
+        names = macro_probes(ports)
+        nodes = {node: names.get(node, f"xdut.{node}") for node in coupled}
+    else:
+        names = probes(ports)
+        nodes = {node: names.get(node, f"xdut.xarr.{node}") for node in coupled}
     order = sorted(nodes)
+    top = f".include {ROOT}/benches/macro_flat.spice" if flat else f".include {ROOT}/benches/macro.spice"
 
     # Take the coupled nets' voltages at codes 255 and 0 with the amplifier's load
     print(f"gline_charge: {len(order)} coupled nets, operating points at codes 255 and 0", flush=True)
     deck = folder / "gline.sp"
     deck.write_text(f"""* coupled nets of GLINE at codes 255 and 0
-.include {cells}
-.include {ROOT}/benches/macro.spice
+.include {configured}
+{top}
 .include {ROOT}/benches/tia.spice
 .include {ROOT}/benches/code255.spice
 .include {header}
@@ -92,6 +109,15 @@ set num_threads=1
     print(f"gline_switched_ff = {sum(moving.values()) * 1e15:.6g}")
     print(f"charge_fc = {abs(charge) * 1e15:.6g}")
     print(f"gline_offset_uv = {max(found['offset_high_uv'], found['offset_low_uv']):.6g}")
+    print(f"out_wiring_ff = {coupling.wiring(capacitors, 'OUT') * 1e15:.6g}")
+
+    # FAST is low at both codes, so its fall after power-up is counted by its own edge
+    if flat:
+        fast = coupled.get("fast", 0.0)
+        edge = fast * float(os.environ["SIGNOFF_VDD"])
+        print(f"gline_charge: FAST {fast * 1e15:.4g} fF, falls {float(os.environ['SIGNOFF_VDD']):.3g} V", flush=True)
+        print(f"fast_charge_fc = {edge * 1e15:.6g}")
+        print(f"flat_charge_fc = {(abs(charge) + edge) * 1e15:.6g}")
 
 
 if __name__ == "__main__":

@@ -272,6 +272,7 @@ def main():
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
+    sample = os.environ["SIGNOFF_SEED"]
     logging.basicConfig(level=logging.INFO, format="model: %(message)s", stream=sys.stdout)
 
     # Run the trim mirror alone at every trim code
@@ -337,15 +338,19 @@ def main():
     untrimmed, trimmed = read_codes(table)
     np.savetxt(folder / "codes.txt", np.column_stack([np.arange(linearity.CODES), untrimmed, trimmed]), fmt=["%d", "%.9e", "%.9e"])
 
-    # Simulate the whole macro at the code found. In a mismatch sample the macro draws its array
-    # apart from the array-alone deck, so fs_error_pct compares two arrays there, and its row
-    # reads the nominal runs only.
-    print(f"model: whole macro at trim code {result.code}", flush=True)
-    deck = folder / "macro.sp"
-    deck.write_text(macro_deck(header, netlist, result.code))
-    macro = ngspice.figures(ngspice.run(deck, folder))
-    if abs(macro["iref_ua"] - iref_ua) > 1e-9:
-        raise RuntimeError(f"the trim mirror ran at IREF {iref_ua} uA and the macro at {macro['iref_ua']} uA")
+    # Simulate the whole macro at the code found, in a nominal run only. A mismatch sample's
+    # macro draws its array apart from the array-alone deck, so the two full scales would come
+    # from different arrays, and the agreement row reads the nominal runs alone.
+    macro = None
+    if sample:
+        print(f"model: mismatch sample {sample}, so the whole macro is left out", flush=True)
+    else:
+        print(f"model: whole macro at trim code {result.code}", flush=True)
+        deck = folder / "macro.sp"
+        deck.write_text(macro_deck(header, netlist, result.code))
+        macro = ngspice.figures(ngspice.run(deck, folder))
+        if abs(macro["iref_ua"] - iref_ua) > 1e-9:
+            raise RuntimeError(f"the trim mirror ran at IREF {iref_ua} uA and the macro at {macro['iref_ua']} uA")
 
     inl = linearity.worst(linearity.endpoint_inl(untrimmed))
     inl_trimmed = linearity.worst(linearity.endpoint_inl(trimmed))
@@ -360,8 +365,9 @@ def main():
     print(f"dnl_untrimmed_lsb = {linearity.worst(linearity.dnl(untrimmed)):.6g}")
     print(f"fs_untrimmed_ua = {untrimmed[-1] * 1e6:.6g}")
     print(f"fs_model_ua = {model_fs * 1e6:.6g}")
-    print(f"fs_macro_ua = {macro['full_scale'] * 1e6:.6g}")
-    print(f"fs_error_pct = {100 * abs(model_fs - macro['full_scale']) / macro['full_scale']:.6g}")
+    if macro:
+        print(f"fs_macro_ua = {macro['full_scale'] * 1e6:.6g}")
+        print(f"fs_error_pct = {100 * abs(model_fs - macro['full_scale']) / macro['full_scale']:.6g}")
     print(f"g_rel_per_v = {found.g_rel:.6g}")
     print(f"v_knee_v = {found.v_knee:.6g}")
 

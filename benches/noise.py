@@ -18,22 +18,23 @@ def main():
     header = os.environ["SIGNOFF_HEADER"]
     temp_c = float(os.environ["SIGNOFF_TEMP"])
     res_corner = os.environ.get("SIGNOFF_RES", "typ")
+    capacitor_corner = noise.cap_corner(header)
 
     # Noise on the configured netlists, extracted where drawn, with the leaves that the configuration leaves out on their schematics
     configured, array_schematic = cells.configured_cells(os.environ["SIGNOFF_NETLIST"], folder)
-    figures = output_noise(folder, header, configured, temp_c, res_corner, "", cells.ARRAY_WIRES if array_schematic else None)
+    figures = output_noise(folder, header, configured, temp_c, res_corner, capacitor_corner, "", cells.ARRAY_WIRES if array_schematic else None)
 
     # Noise with every leaf on its schematic, the array with its estimated wiring
     schematic = cells.schematic_cells(os.environ["SIGNOFF_NETLIST"], folder)
-    figures.update(output_noise(folder, header, schematic, temp_c, res_corner, "_schematic", cells.ARRAY_WIRES))
+    figures.update(output_noise(folder, header, schematic, temp_c, res_corner, capacitor_corner, "_schematic", cells.ARRAY_WIRES))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
 
-def output_noise(folder, header, cells_file, temp_c, res_corner, tag, wires=None):
+def output_noise(folder, header, cells_file, temp_c, res_corner, capacitor_corner, tag, wires=None):
     """.noise at code 255 with OUT held at 0.9 V, each filter resistor's 4kT/R added through its own transfer."""
     print(f"noise: filter resistors at the corner on {cells_file}", flush=True)
-    ports, resistors = noise.filter_resistances(folder, header, cells_file, temp_c, res_corner, tag)
+    ports, resistors = noise.filter_resistances(folder, header, cells_file, temp_c, res_corner, capacitor_corner, tag)
 
     print(f"noise: .noise with a probe across each of {len(resistors)} filter resistors", flush=True)
     probes = " ".join(f"onoise_rprobe{index}" for index in range(len(resistors)))
@@ -64,6 +65,7 @@ wrdata {folder}/onoise{tag}.txt onoise_spectrum {probes}
     figures[f"filter{tag}_mohm"] = sum(entry["ohms"] for entry in resistors) / 1e6
     figures[f"filter_model{tag}_mohm"] = sum(entry["model_ohms"] for entry in resistors) / 1e6
     figures[f"filter_resistors{tag}"] = len(resistors)
+    figures[f"filter_sidewall{tag}_pf"] = sum(entry["sidewall_farads"] for entry in resistors) * 1e12
     return figures
 
 

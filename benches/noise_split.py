@@ -64,11 +64,12 @@ def main():
 
     # Split on the configured netlists, then on the schematic leaves with the array's estimated wiring
     res_corner = os.environ.get("SIGNOFF_RES", "typ")
+    capacitor_corner = noise.cap_corner(header)
     kind, roles = array_roles(configured)
     cells_file, array_schematic = cells.configured_cells(configured, folder)
-    runs = {"": split(folder, header, cells_file, temp_c, res_corner, "", roles, kind, cells.ARRAY_WIRES if array_schematic else None)}
+    runs = {"": split(folder, header, cells_file, temp_c, res_corner, capacitor_corner, "", roles, kind, cells.ARRAY_WIRES if array_schematic else None)}
     schematic = cells.schematic_cells(configured, folder)
-    runs["_schematic"] = split(folder, header, schematic, temp_c, res_corner, "_schematic", {}, "schematic", cells.ARRAY_WIRES)
+    runs["_schematic"] = split(folder, header, schematic, temp_c, res_corner, capacitor_corner, "_schematic", {}, "schematic", cells.ARRAY_WIRES)
     resistance = runs[""]["resistance_mohm"] * 1e6
 
     (folder / "split.json").write_text(json.dumps(runs, indent=1) + "\n")
@@ -138,10 +139,10 @@ def group_of(path, selected, roles):
     return "other"
 
 
-def split(folder, header, cells_file, temp_c, res_corner, tag, roles, kind, wires=None):
+def split(folder, header, cells_file, temp_c, res_corner, capacitor_corner, tag, roles, kind, wires=None):
     """.noise with per-device contributions at 10 Hz and 1 kHz, each filter resistor's term from its probe, and
     the transfer of a current across the whole filter, from which the gate line's pole is fitted."""
-    ports, resistors = noise.filter_resistances(folder, header, cells_file, temp_c, res_corner, tag)
+    ports, resistors = noise.filter_resistances(folder, header, cells_file, temp_c, res_corner, capacitor_corner, tag)
     resistance = sum(entry["ohms"] for entry in resistors)
     print(f"noise_split: per-device .noise at code 255 on {cells_file} ({kind})", flush=True)
     deck = folder / f"split{tag}.sp"

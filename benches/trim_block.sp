@@ -20,9 +20,19 @@ vib ib 0 1.03
 
 .include trim_sweep.spice
 
-* Trim reach with the reference 20% off, against the I_t that gives 8.00 uA full scale
 .control
 set num_threads=1
+
+* Print the fold node and the base branch's drain at the nominal code and at the top code, from the sweep
+let fold = v(xtrim.fold)[12]
+let drain = v(xtrim.nbase)[12]
+let drain_top = v(xtrim.nbase)[31]
+echo "fold_v = $&fold"
+echo "branch_drain_v = $&drain"
+echo "branch_drain_code31_v = $&drain_top"
+
+* Trim reach with the reference 20% off, against the I_t that gives 8.00 uA full scale
+setplot const
 let target = 8u * 32 / 255
 
 * Raise the lowest reference to the target at the top code
@@ -40,19 +50,4 @@ setplot const
 op
 let reach_down = 100 * (1 - i(vmeasure) / target)
 echo "reach_down_pct = $&reach_down"
-
-* Print the fold node and the base branch's drain at the nominal code and at the top code
-alter iref dc=1u
-alter vtrimcode dc=12
-setplot const
-op
-let fold = v(xtrim.fold)
-let drain = v(xtrim.nbase)
-echo "fold_v = $&fold"
-echo "branch_drain_v = $&drain"
-alter vtrimcode dc=31
-setplot const
-op
-let drain_top = v(xtrim.nbase)
-echo "branch_drain_code31_v = $&drain_top"
 .endc

@@ -1,20 +1,12 @@
-* Trim sweep: 32 operating points and the span and step figures, on the current in vmeasure
+* Trim sweep: the current in vmeasure over the 32 trim codes, and its span and step figures
 
 .control
 set num_threads=1
 
-* Step the trim code through its range. Separate operating points converge from the seeds,
-* where a DC sweep falls back to gmin stepping at every code. The vectors live in the const
-* plot, which every operating point's plot reads and writes through.
-let currents = vector(32)
-let code = 0
-while code < 32
-  alter vtrimcode dc=$&code
-  op
-  let currents[code] = i(vmeasure)
-  let code = code + 1
-end
-setplot const
+* Sweep the trim code in one DC analysis. The solver is set up and the matrix ordered once, where
+* separate operating points did both at every code.
+dc vtrimcode 0 31 1
+let currents = i(vmeasure)
 
 * Span either side of the middle and the largest step
 let middle = (currents[15] + currents[16]) / 2
@@ -34,11 +26,7 @@ echo "span_down_pct = $&span_down"
 echo "span_up_pct = $&span_up"
 echo "step_max_pct = $&step_max"
 
-* Write the current at each trim code after the figures, from a plot of its own whose scale is the code
-setplot new
-let trim_code = vector(32)
-let current = const.currents
-setscale trim_code
+* Write the current at each trim code after the figures, on the sweep's scale
+let current = currents
 wrdata trim_sweep.txt current
-setplot const
 .endc

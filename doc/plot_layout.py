@@ -13,6 +13,8 @@ import klayout.lay as lay
 
 # Drawing layers shown, by GDS layer and datatype: diffusion, tap, poly, li, metal1 to metal4
 SHOWN = {(65, 20), (65, 44), (66, 20), (67, 20), (68, 20), (69, 20), (70, 20), (71, 20)}
+# The macro's picture adds the MIM and metal5, which holds its VSS plate over the filter
+MACRO_SHOWN = SHOWN | {(89, 44), (72, 20)}
 WIDTH = 1600
 GAP_UM = 20.0
 
@@ -45,7 +47,7 @@ def side_by_side(sources, target):
     layout.write(str(target))
 
 
-def plot(gds, png, sources):
+def plot(gds, png, sources, width=WIDTH, shown_layers=SHOWN):
     layers = pathlib.Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
     view = lay.LayoutView()
     view.load_layout(str(gds), True)
@@ -58,7 +60,7 @@ def plot(gds, png, sources):
     # Hide everything but the drawing layers
     shown = 0
     for node in view.each_layer():
-        visible = (node.source_layer, node.source_datatype) in SHOWN
+        visible = (node.source_layer, node.source_datatype) in shown_layers
         node.visible = visible
         shown += visible
     if shown == 0:
@@ -69,21 +71,28 @@ def plot(gds, png, sources):
     view.set_config("text-visible", "false")
     view.zoom_fit()
     box = cell.dbbox()
-    height = max(1, round(WIDTH * box.height() / box.width()))
-    print(f"plot_layout: {cell.name} is {box.width():.1f} x {box.height():.1f} um, writing {WIDTH} x {height} px")
-    view.save_image(str(png), WIDTH, height)
+    height = max(1, round(width * box.height() / box.width()))
+    print(f"plot_layout: {cell.name} is {box.width():.1f} x {box.height():.1f} um, writing {width} x {height} px")
+    view.save_image(str(png), width, height)
     mark_generated(png, sources)
     print(f"plot_layout: wrote {png}, {png.stat().st_size // 1024} kB")
 
 
 if __name__ == "__main__":
-    if len(sys.argv) < 3:
-        raise SystemExit("usage: plot_layout.py PLOT.png LAYOUT.gds [LAYOUT.gds ...]")
-    png, sources = pathlib.Path(sys.argv[1]), [pathlib.Path(name) for name in sys.argv[2:]]
+    arguments = sys.argv[1:]
+    macro = arguments[:1] == ["--macro"]
+    if macro:
+        arguments = arguments[1:]
+    if len(arguments) < 2 or (macro and len(arguments) != 2):
+        raise SystemExit("usage: plot_layout.py [--macro] PLOT.png LAYOUT.gds [LAYOUT.gds ...]")
+    png, sources = pathlib.Path(arguments[0]), [pathlib.Path(name) for name in arguments[1:]]
     for source in sources:
         if not source.is_file():
             raise SystemExit(f"plot_layout: {source} is missing; run make layout first")
-    if len(sources) == 1:
+    if macro:
+        # The whole macro at a smaller width keeps its picture well under 300 kB
+        plot(sources[0], png, sources, width=1000, shown_layers=MACRO_SHOWN)
+    elif len(sources) == 1:
         plot(sources[0], png, sources)
     else:
         with tempfile.TemporaryDirectory() as folder:

@@ -20,3 +20,8 @@ def step_charge(coupled, before, after):
     if missing:
         raise ValueError(f"no voltage for coupled nodes {', '.join(missing[:5])}")
     return sum(farads * (after[node] - before[node]) for node, farads in coupled.items())
+
+
+def wiring(capacitors, net):
+    """Farads of every capacitor with one end on net and the other elsewhere, ground included."""
+    return sum(couplings(capacitors, net).values())

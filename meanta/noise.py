@@ -1,6 +1,7 @@
 """Output noise with the silent filter resistor added"""
 
 import pathlib
+import re
 import warnings
 
 import numpy as np
@@ -27,6 +28,13 @@ def tempco_factor(temp_c, sheet_ohms):
 # A plain resistor across each filter resistor makes .noise give that resistor's own transfer to the
 # output. At 1 TOhm it loads the 15 MOhm segments by under 2e-5.
 PROBE_OHMS = 1e12
+
+# Perimeter capacitance of poly over field oxide, F/m of edge, at each capacitor corner, and the
+# length that the bar's heads add at each end (crpfsw_precision_1_1 and the 2.08 um of the kit's
+# libs.tech/ngspice res_xhigh_po). The combined models give res_xhigh_po only its area capacitance, and
+# Magic extracts nothing on a resistor body, so a 0.35 um bar would lose about 75% of its capacitance.
+SIDEWALL_F_PER_M = {"typ": 5.04e-11, "low": 4.67e-11, "high": 5.59e-11}
+HEAD_UM = 2.08
 
 
 def filter_resistors(text):
@@ -61,6 +69,47 @@ def chain_order(resistors):
     return ordered
 
 
+def resistor_sizes(text):
+    """Drawn length and width in um, and the substrate net, of each res_xhigh_po in the gate filter, by name.
+    The width comes from W= or from the fixed-width name (_0p35). A multiplier other than 1 fails."""
+    _, body = netlist.subckt(text, "gate_filter")
+    sizes = {}
+    for line in body:
+        words = line.split()
+        positional = [word for word in words[1:] if "=" not in word]
+        if words[0][0].lower() != "x" or not positional or "res_xhigh_po" not in positional[-1].lower():
+            continue
+        model = positional[-1].lower()
+        settings = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
+        if any(netlist.value(settings.get(key, "1")) != 1 for key in ("m", "mult")):
+            raise RuntimeError(f"filter resistor line '{line}' has a multiplier")
+        fixed = re.search(r"_(\d+)p(\d+)$", model)
+        if "w" in settings:
+            width = netlist.value(settings["w"])
+        elif fixed:
+            width = float(f"{fixed[1]}.{fixed[2]}")
+        else:
+            raise RuntimeError(f"filter resistor line '{line}' gives no width")
+        if "l" not in settings or len(positional) < 4:
+            raise RuntimeError(f"filter resistor line '{line}' gives no length or substrate")
+        sizes[words[0].lower()] = (netlist.value(settings["l"]), width, positional[2].lower())
+    return sizes
+
+
+def sidewall_farads(length_um, width_um, capacitor_corner):
+    """The perimeter capacitance of one res_xhigh_po bar to its substrate, heads included."""
+    perimeter = 2 * (length_um + 2 * HEAD_UM + width_um) * 1e-6
+    return perimeter * SIDEWALL_F_PER_M[capacitor_corner]
+
+
+def cap_corner(header):
+    """The capacitor corner of the kit's rescap file that a corner's header includes (typ, low or high)."""
+    found = re.findall(r"rescap/res_\w+?__cap_(typical|low|high)\.spice", pathlib.Path(header).read_text())
+    if len(set(found)) != 1:
+        raise RuntimeError(f"{header} names no single capacitor corner")
+    return {"typical": "typ"}.get(found[0], found[0])
+
+
 def net_path(node, ports, instance, outside):
     """A filter net as the deck names it: a port by the net that it meets outside, an inner net by its path."""
     if node in ports:
@@ -70,10 +119,13 @@ def net_path(node, ports, instance, outside):
     return f"{instance}.{node}"
 
 
-def filter_resistances(folder, header, cells_file, temp_c, res_corner, tag=""):
+def filter_resistances(folder, header, cells_file, temp_c, res_corner, capacitor_corner, tag=""):
     """Each filter resistor's DC resistance at 10 mV across the filter, in the kit's models and with the
-    temperature coefficient applied, as dicts with its two nets and both values."""
-    ports, resistors = filter_resistors(netlist.expanded(cells_file))
+    temperature coefficient applied, as dicts with its two nets, both values, its substrate net and the
+    perimeter capacitance that the models leave out."""
+    text = netlist.expanded(cells_file)
+    ports, resistors = filter_resistors(text)
+    sizes = resistor_sizes(text)
     outside = {"gref": "top", "gline": "bottom"}
     drops = []
     for index, (_, first, second) in enumerate(resistors):
@@ -104,25 +156,32 @@ echo "resistance_ohm = $&resistance"
         model_ohms = ngspice.figure(log, f"resistor{index}_ohm")
         if not model_ohms > 0:
             raise RuntimeError(f"filter resistor {name} is {model_ohms} Ohm")
-        found.append({"name": name, "nets": (first, second), "model_ohms": model_ohms, "ohms": model_ohms * factor})
+        length, width, substrate = sizes[name]
+        found.append({"name": name, "nets": (first, second), "model_ohms": model_ohms, "ohms": model_ohms * factor,
+                      "substrate": substrate, "sidewall_farads": sidewall_farads(length, width, capacitor_corner)})
     if abs(sum(entry["model_ohms"] for entry in found) / total - 1) > 1e-3:
         raise RuntimeError(f"the filter resistors add up to {sum(entry['model_ohms'] for entry in found):.6g} Ohm, not {total:.6g}")
     return ports, found
 
 
 def resistor_lines(ports, resistors):
-    """Deck lines that bring each filter resistor in the macro to its corrected R and put a noise probe across it.
+    """Deck lines that bring each filter resistor in the macro to its corrected R and full capacitance, and put a
+    noise probe across it.
 
     The kit's models drop the resistor's temperature coefficient, so a noiseless conductance across each
-    resistor, negative where the coefficient raises R, gives the filter its corrected pole. The probe
-    resistor rprobeN is the only noisy element across resistor N.
+    resistor, negative where the coefficient raises R, gives the filter its corrected pole. They also drop
+    the bar's perimeter capacitance, which is placed half at each end as the models place the area part.
+    The probe resistor rprobeN is the only noisy element across resistor N.
     """
     outside = {"gref": "xdut.gref", "gline": "xdut.gline"}
     lines = []
     for index, entry in enumerate(resistors):
         first, second = (net_path(net, ports, "xdut.xfilt", outside) for net in entry["nets"])
+        substrate = net_path(entry["substrate"], ports, "xdut.xfilt", {"vss": "0"})
         conductance = 1 / entry["ohms"] - 1 / entry["model_ohms"]
         lines.append(f"gtempco{index} {first} {second} {first} {second} {conductance:.9e}\n")
+        lines.append(f"csidewall{index}a {first} {substrate} {entry['sidewall_farads'] / 2:.6e}\n")
+        lines.append(f"csidewall{index}b {second} {substrate} {entry['sidewall_farads'] / 2:.6e}\n")
         lines.append(f"rprobe{index} {first} {second} {PROBE_OHMS:g}\n")
     return "".join(lines)
 

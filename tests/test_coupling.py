@@ -18,13 +18,15 @@ C5 tail_a GLINE
 """
 
 
+# pytest.approx's default absolute tolerance of 1e-12 would pass any femtofarad, so it is set to zero
+
 def test_subckt_ports_and_capacitors():
     print("ports and capacitor values, continuation lines joined")
     ports, body = netlist.subckt(ARRAY, "dac_array")
     assert ports == ["OUT", "D0", "DB0", "GLINE", "VSS"]
     found = netlist.capacitors(body)
-    assert found[0] == ("GLINE", "tail_a", pytest.approx(0.5e-15))
-    assert found[-1] == ("tail_a", "GLINE", pytest.approx(0.5e-15))
+    assert found[0] == ("GLINE", "tail_a", pytest.approx(0.5e-15, rel=1e-9, abs=0))
+    assert found[-1] == ("tail_a", "GLINE", pytest.approx(0.5e-15, rel=1e-9, abs=0))
     assert len(found) == 6
 
 
@@ -32,11 +34,11 @@ def test_known_answer():
     print("tails up 0.9 V through 1 fF, D0 up and DB0 down 1.8 V through 0.25 fF each: 0.9 fC")
     ports, body = netlist.subckt(ARRAY, "dac_array")
     coupled = coupling.couplings(netlist.capacitors(body), "GLINE")
-    assert coupled == {"tail_a": pytest.approx(1e-15), "d0": pytest.approx(0.25e-15), "db0": pytest.approx(0.25e-15), "vss": pytest.approx(12e-15)}
+    assert coupled == {"tail_a": pytest.approx(1e-15, rel=1e-9, abs=0), "d0": pytest.approx(0.25e-15, rel=1e-9, abs=0), "db0": pytest.approx(0.25e-15, rel=1e-9, abs=0), "vss": pytest.approx(12e-15, rel=1e-9, abs=0)}
     low = {"tail_a": 0.9, "d0": 0.0, "db0": 1.8, "vss": 0.0}
     high = {"tail_a": 1.8, "d0": 1.8, "db0": 0.0, "vss": 0.0}
-    assert coupling.step_charge(coupled, low, high) == pytest.approx(0.9e-15)
-    assert coupling.step_charge(coupled, high, low) == pytest.approx(-0.9e-15)
+    assert coupling.step_charge(coupled, low, high) == pytest.approx(0.9e-15, rel=1e-9, abs=0)
+    assert coupling.step_charge(coupled, high, low) == pytest.approx(-0.9e-15, rel=1e-9, abs=0)
 
 
 def test_unbalanced_switch_lines_in_both_orders():
@@ -44,7 +46,7 @@ def test_unbalanced_switch_lines_in_both_orders():
     coupled = {"d0": 0.5e-15, "db0": 0.25e-15}
     rising = coupling.step_charge(coupled, {"d0": 0.0, "db0": 1.8}, {"d0": 1.8, "db0": 0.0})
     falling = coupling.step_charge(coupled, {"d0": 1.8, "db0": 0.0}, {"d0": 0.0, "db0": 1.8})
-    assert rising == pytest.approx(0.45e-15) and falling == pytest.approx(-0.45e-15)
+    assert rising == pytest.approx(0.45e-15, rel=1e-9, abs=0) and falling == pytest.approx(-0.45e-15, rel=1e-9, abs=0)
 
 
 def test_missing_voltage_fails():
@@ -82,3 +84,12 @@ def test_included_files_are_read(tmp_path):
     (tmp_path / "loop.spice").write_text(f".include {tmp_path / 'loop.spice'}\n")
     with pytest.raises(ValueError):
         netlist.expanded(tmp_path / "loop.spice")
+
+
+def test_wiring_sums_every_capacitor_on_the_net():
+    print("OUT has 1 fF to D0 in the array above and nothing else; GLINE has 13.5 fF in all, VSS included")
+    ports, body = netlist.subckt(ARRAY, "dac_array")
+    found = netlist.capacitors(body)
+    assert coupling.wiring(found, "OUT") == pytest.approx(1e-15, rel=1e-9, abs=0)
+    assert coupling.wiring(found, "gline") == pytest.approx(13.5e-15, rel=1e-9, abs=0)
+    assert coupling.wiring(found, "none") == 0.0

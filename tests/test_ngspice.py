@@ -40,3 +40,33 @@ def test_redefined_subcircuit_fails(tmp_path):
                     "x1 n 0 load\nv1 n 0 1\n.control\nop\necho \"level = 1\"\n.endc\n.end\n")
     with pytest.raises(RuntimeError, match="redefinition"):
         ngspice.run(deck, tmp_path)
+
+
+def divider(tmp_path):
+    deck = tmp_path / "divider.sp"
+    deck.write_text("* divider\n.param vdd=1.8\nvdd top 0 {vdd}\nr1 top mid 1k\nr2 mid 0 3k\n.end\n")
+    return deck
+
+
+def test_session_keeps_the_circuit_between_batches(tmp_path):
+    print("two operating points in one session, the second after the supply is altered")
+    with ngspice.Session(divider(tmp_path), tmp_path) as session:
+        first = ngspice.figure(session.send(["op", "let level = v(mid)", 'echo "level = $&level"']), "level")
+        second = ngspice.figure(session.send(["alter vdd dc=1.0", "op", "let level = v(mid)", 'echo "level = $&level"']), "level")
+    assert (first, second) == (pytest.approx(1.35), pytest.approx(0.75))
+    assert (tmp_path / "divider.log").read_text().count("Doing analysis") == 2
+
+
+@pytest.mark.parametrize("command", ["alter vnone dc=1", "let level = v(none)"])
+def test_session_fails_on_an_error(tmp_path, command):
+    print(f"'{command}' names nothing in the circuit, so the batch fails")
+    with pytest.raises(RuntimeError, match="ngspice failed"):
+        with ngspice.Session(divider(tmp_path), tmp_path) as session:
+            session.send(["op", command])
+
+
+def test_session_fails_when_ngspice_ends(tmp_path):
+    print("a session whose ngspice quits before the marker fails")
+    with pytest.raises(RuntimeError, match="ended"):
+        with ngspice.Session(divider(tmp_path), tmp_path) as session:
+            session.send(["quit"])

@@ -8,10 +8,14 @@ import pytest
 from meanta import ngspice, noise
 
 
+# Every comparison of a small quantity sets abs=0, because pytest.approx's default absolute tolerance
+# of 1e-12 would accept any noise density or capacitance.
+
+
 def test_resistor_noise_known_answer():
     print("4kT/R of 1 MOhm at 27 C")
-    assert noise.resistor_current_psd(1e6, 27.0) == pytest.approx(1.6576e-26, rel=1e-3)
-    assert noise.resistor_current_psd(4e6, 27.0) == pytest.approx(1.6576e-26 / 4, rel=1e-3)
+    assert noise.resistor_current_psd(1e6, 27.0) == pytest.approx(1.6576e-26, rel=1e-3, abs=0)
+    assert noise.resistor_current_psd(4e6, 27.0) == pytest.approx(1.6576e-26 / 4, rel=1e-3, abs=0)
 
 
 @pytest.mark.parametrize("resistance", [0.0, -1e6, float("nan")])
@@ -144,7 +148,7 @@ def test_device_totals_leave_out_generators(tmp_path):
     assert sorted(devices) == ["rcode0", "xdut.xarr.x0.msky130_fd_pr__nfet_01v8"]
     assert list(devices["xdut.xarr.x0.msky130_fd_pr__nfet_01v8"]) == [5e-12, 1.3e-12]
     total = np.sqrt(sum(values ** 2 for values in devices.values()))
-    assert total[0] == pytest.approx(5.0990195e-12, rel=1e-6)
+    assert total[0] == pytest.approx(5.0990195e-12, rel=1e-6, abs=0)
 
     flicker = noise.device_noise(*noise.read_raw(path), generator="1overf")
     assert list(flicker["xdut.xarr.x0.msky130_fd_pr__nfet_01v8"]) == [4e-12, 0.5e-12]
@@ -173,7 +177,8 @@ XR3 r2 GLINE VSS line_res_xhigh_po r=10meg c=5p
 
 
 def chain_terms(ohms, node_capacitance, line_capacitance, reference_ohms, gm, frequency, temp_c):
-    """Each resistor's output noise power in the chain by nodal analysis, with R corrected."""
+    """Each resistor's output noise power in the chain by nodal analysis, with R corrected and node_capacitance
+    at each end of every resistor."""
     omega = 2 * math.pi * frequency
     nodes = len(ohms) + 1
     admittance = np.zeros((nodes, nodes), dtype=complex)
@@ -199,7 +204,8 @@ def chain_terms(ohms, node_capacitance, line_capacitance, reference_ohms, gm, fr
 def test_resistor_probes_give_each_resistor_its_own_transfer(tmp_path):
     print("three 10 MOhm segments corrected to 9 MOhm, 5 pF at each end, 20 pF on the line: the last one dominates at 1 kHz")
     ports, found = noise.filter_resistors(CHAIN)
-    resistors = [{"name": name, "nets": (first, second), "model_ohms": 10e6, "ohms": 9e6} for name, first, second in found]
+    resistors = [{"name": name, "nets": (first, second), "model_ohms": 10e6, "ohms": 9e6, "substrate": "vss", "sidewall_farads": 0.0}
+                 for name, first, second in found]
     deck = tmp_path / "chain.sp"
     deck.write_text(f"""* filter chain with a known answer
 {CHAIN}
@@ -227,7 +233,92 @@ wrdata {tmp_path}/onoise.txt onoise_spectrum {" ".join(f"onoise_rprobe{index}" f
     expected = chain_terms([9e6] * 3, 5e-12, 20e-12, 100e3, 1e-4, 1e3, 27.0)
     found_terms = [noise.resistor_term(noise.at_frequency(frequencies, probe, 1e3), 9e6) for probe in probes]
     assert expected[-1] > 1.3 * expected[0]
-    assert found_terms == pytest.approx(expected, rel=0.01)
+    assert found_terms == pytest.approx(expected, rel=0.01, abs=0)
+
+
+# A bar as the combined models give it: the body and its area capacitance only, half at each end
+KIT_BAR = """.subckt sky130_fd_pr__res_xhigh_po_0p35 r0 r1 sub l=1
+rbody r0 r1 {3000*l}
+c0 r0 sub {l*0.294*1.06e-16/2}
+c1 r1 sub {l*0.294*1.06e-16/2}
+.ends
+.subckt gate_filter GREF GLINE VSS FAST VDD
+X0 GREF r1 VSS sky130_fd_pr__res_xhigh_po_0p35 l=20000
+X1 r1 r2 VSS sky130_fd_pr__res_xhigh_po_0p35 l=20000
+X2 r2 GLINE VSS sky130_fd_pr__res_xhigh_po_0p35 l=20000
+.ends
+"""
+
+
+def test_bars_get_their_perimeter_capacitance(tmp_path):
+    print("three 60 MOhm bars of 20 mm by 0.35 um at 1 kHz: 0.31 pF of area and 1.01 pF of perimeter at each end")
+    cells_file = tmp_path / "cells.spice"
+    cells_file.write_text(KIT_BAR)
+    header = tmp_path / "header.spice"
+    header.write_text("* no kit\n")
+    ports, resistors = noise.filter_resistances(tmp_path, header, cells_file, 27.0, "typ", "typ")
+    assert [entry["substrate"] for entry in resistors] == ["vss"] * 3
+    assert resistors[0]["sidewall_farads"] == pytest.approx(2 * (20000 + 4.16 + 0.35) * 1e-6 * 5.04e-11, abs=0)
+
+    deck = tmp_path / "bars.sp"
+    deck.write_text(f"""* kit bars with a known answer
+{KIT_BAR}
+.subckt chip VSS
+vref top VSS 0
+rreference top gref 100k
+xfilt gref gline VSS VSS VSS gate_filter
+cline gline VSS 20p
+.ends
+xdut 0 chip
+gsense sense 0 xdut.gline 0 1e-4
+rsense sense 0 1 noisy=0
+vinput input 0 dc 0 ac 1
+rinput input 0 1k
+{noise.resistor_lines(ports, resistors)}.control
+noise v(sense) vinput dec 10 1 100k 1
+setplot noise1
+wrdata {tmp_path}/onoise.txt onoise_spectrum {" ".join(f"onoise_rprobe{index}" for index in range(3))}
+.endc
+.end
+""")
+    ngspice.run(deck, tmp_path)
+    frequencies, total, probes = noise.probed_noise(tmp_path / "onoise.txt", 3)
+    ohms = [entry["ohms"] for entry in resistors]
+    found_terms = [noise.resistor_term(noise.at_frequency(frequencies, probe, 1e3), value) for probe, value in zip(probes, ohms)]
+
+    area = 20000 * 0.294 * 1.06e-16 / 2
+    expected = chain_terms(ohms, area + resistors[0]["sidewall_farads"] / 2, 20e-12, 100e3, 1e-4, 1e3, 27.0)
+    area_only = chain_terms(ohms, area, 20e-12, 100e3, 1e-4, 1e3, 27.0)
+    print(f"filter term {math.sqrt(sum(found_terms)):.4g}, expected {math.sqrt(sum(expected)):.4g}, "
+          f"area capacitance alone {math.sqrt(sum(area_only)):.4g} A/rtHz")
+    assert sum(expected) > 1.1 * sum(area_only)
+    assert found_terms == pytest.approx(expected, rel=0.01, abs=0)
+
+
+def test_bar_sizes_and_capacitor_corner(tmp_path):
+    print("an extracted bar of 407 um and a schematic bar of 2035 um, both 0.35 um wide")
+    text = """.subckt gate_filter GREF GLINE VSS FAST VDD
+X0 GREF net_1 VSS sky130_fd_pr__res_xhigh_po_0p35 l=407
+XR1 net_1 GLINE VSS sky130_fd_pr__res_xhigh_po W=0.35 L=2035 mult=1 m=1
+.ends
+"""
+    assert noise.resistor_sizes(text) == {"x0": (407.0, 0.35, "vss"), "xr1": (2035.0, 0.35, "vss")}
+    assert noise.sidewall_farads(407, 0.35, "typ") == pytest.approx(41.48e-15, rel=1e-3, abs=0)
+    assert noise.sidewall_farads(407, 0.35, "high") > noise.sidewall_farads(407, 0.35, "low")
+    with pytest.raises(RuntimeError):
+        noise.resistor_sizes(text.replace("m=1", "m=2"))
+    with pytest.raises(RuntimeError):
+        noise.resistor_sizes(text.replace(" l=407", ""))
+
+    header = tmp_path / "header.spice"
+    header.write_text(".include /kit/combined/rescap/res_high__cap_high.spice\n"
+                      ".include /kit/combined/rescap/res_high__cap_high__lin.spice\n")
+    assert noise.cap_corner(header) == "high"
+    header.write_text(".include /kit/combined/rescap/res_typical__cap_typical.spice\n")
+    assert noise.cap_corner(header) == "typ"
+    header.write_text("* no rescap\n")
+    with pytest.raises(RuntimeError):
+        noise.cap_corner(header)
 
 
 def test_filter_resistors_from_schematic_and_extracted_lines():
@@ -268,9 +359,9 @@ def test_filter_without_resistors_fails():
 
 
 def test_resistor_term_known_answer_and_bad_resistance():
-    print("a probe of 1 TOhm reading 1e-16 A/rtHz across a 1 MOhm resistor: 1e-20 A^2/Hz")
-    assert noise.resistor_term(1e-16, 1e6) == pytest.approx(1e-26 * 1e12 / 1e6)
-    assert noise.resistor_term(1e-16, 1e6) == pytest.approx(4 * noise.resistor_term(1e-16, 4e6))
+    print("a probe of 1 TOhm reading 1e-16 A/rtHz across a 1 MOhm resistor: 1e-26 A^2/Hz")
+    assert noise.resistor_term(1e-16, 1e6) == pytest.approx(1e-16 ** 2 * 1e12 / 1e6, abs=0)
+    assert noise.resistor_term(1e-16, 1e6) == pytest.approx(4 * noise.resistor_term(1e-16, 4e6), abs=0)
     with pytest.raises(ValueError):
         noise.resistor_term(1e-16, 0.0)
 

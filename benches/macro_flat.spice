@@ -1,0 +1,6 @@
+* Meanta drawn whole, extracted flat, under test
+
+.include harness.spice
+
+* The flat extraction names the fold's nodes by their instance, xtrim_fold for xtrim.fold.
+.nodeset v(iref)=0.93 v(xdut.vcas)=1.03 v(xdut.xtrim_fold)={vdd-1.1} v(xdut.xtrim_pcas)={vdd-1.15}

@@ -10,4 +10,4 @@ From a cold start, Newton's method does not find the solution of the input mirro
 
 ## Fix
 
-Every testbench seeds IREF, vcas, the fold node and the fold's cascode gate with .nodeset, and the sign-off configuration sets reltol to 1e-4. The operating point of the whole macro then converges without gmin stepping at tt and ff_hot. The trim benches step the code through separate operating points, which converge from the seeds, where a DC sweep stepped gmin at every code. Two cases still step gmin: the points of a DC sweep at ss_cold, and every operating point drawn with the mismatch models. This costs simulation time only, and it is why the trim rows with mismatch run on the trim mirror alone.
+Every testbench seeds IREF, vcas, the fold node and the fold's cascode gate with .nodeset, and the sign-off configuration sets reltol to 1e-4. The operating point of the whole macro then converges without gmin stepping at tt and ff_hot. The trim benches sweep the code in one DC analysis. With the seeds and the drawn mirror's 21-segment units, that sweep no longer steps gmin on the mirror alone or on the macro at any corner (trim_block and trim at tt, ss_cold and ff_hot), and it orders the sparse matrix once, where separate operating points ordered it at every code and spent most of their time there. Every operating point drawn with the mismatch models still steps gmin. This costs simulation time only, and it is why the trim rows with mismatch run on the trim mirror alone.
