@@ -1,8 +1,5 @@
 * Meanta harness: supply, reference, pins and the instance under test
 
-* KLU factors the extracted array's matrix in about half the time of the default solver
-.option klu
-
 * Defaults, which the corner's and a row's parameters override
 .param trim=12 iref=1u fast_high=0
 

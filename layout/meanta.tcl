@@ -124,6 +124,40 @@ proc pin_y {instance name} {
     return [lindex [pin $instance $name] 1]
 }
 
+# Antenna diode: the kit's n+ to p-substrate diode, centred on (x, y), with its metal1 over the cathode
+proc antenna_diode {name x y} {
+    global diode
+    if {![info exists diode]} {
+        set diode [generate sky130_fd_pr__diode_pw2nd_05v5 w 1.5 l 1.5]
+    }
+    place $diode $x $y $name
+}
+
+# Switch-line slots of the named trunks, read from the via2 that joins each slot to its trunk:
+# net and height (array coordinates) of each slot
+proc trunk_slots {file trunks} {
+    set channel [open $file]
+    set lines [split [read $channel] \n]
+    close $channel
+    set slots {}
+    set layer ""
+    foreach line $lines {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} {
+            continue
+        }
+        if {$layer ne "via2" || ![string match "rect *" $line]} {
+            continue
+        }
+        lassign [lmap value [lrange $line 1 4] {expr {$value * 0.005}}] x0 y0 x1 y1
+        foreach {net x} $trunks {
+            if {abs(($x0 + $x1) / 2 - $x) < 0.01} {
+                lappend slots [list $net [expr {($y0 + $y1) / 2}]]
+            }
+        }
+    }
+    return [lsort -real -index 1 $slots]
+}
+
 # Label a top-level net on metal; ports take their number from the macro's subcircuit
 set port_order {VDD VSS IREF CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0
     TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 FAST OUT}
@@ -324,6 +358,19 @@ foreach bit {0 1 2 3 4} {
     net_label TRIM$bit metal4 0 [expr {$y - 0.25}] 1.4 [expr {$y + 0.25}]
 }
 
+# Antenna diodes on the TRIM tracks, in the free space above them between the mirror's trunk and its
+# steering pairs. The mirror's metal3 track alone reaches the steering inverters' gates, so each
+# diode joins its track through a via2, below the metal4 that brings the line in.
+set diode_y [expr {[pin_y xtrim TRIM4] + 4.0}]
+foreach bit {0 1 2 3 4} {
+    set x [expr {$track_start + 33.0 + 3.2 * $bit}]
+    set y [pin_y xtrim TRIM$bit]
+    via2 $x $y
+    vwire m2 $x $y $diode_y 0.3
+    via1 $x $diode_y
+    antenna_diode dtrim$bit $x $diode_y
+}
+
 # GREF and VCAS leave the mirror's fold outputs on metal4 for the channel
 lassign [pin xtrim IT] it_x it_y
 lassign [pin xtrim IB] ib_x ib_y
@@ -478,6 +525,49 @@ vwire m2 $vss_column $bottom $y
 via2 $vss_column $y
 via3 $vss_column $y
 
+# Antenna diodes on the switch-line slots of bits 0 to 4, in the two middle rows of the array.
+# Each slot is a long metal2 line that reaches only a few switch gates and meets its trunk at
+# metal3, so each slot gets a diode of its own through a via1 and metal1. The vias sit between
+# the trunks and the dummy column, and the diodes stack in the trunks' strip, below the lower
+# row and above the upper one, well away from the gate tracks. The vertical that ends nearest
+# the band lies furthest from the column, so that no metal1 jog crosses another.
+set trunks {}
+for {set bit 0} {$bit < 5} {incr bit} {
+    foreach net [list D$bit DB$bit] {
+        lassign [dict get $cell_labels(dac_array) $net] layer x0 y0 x1 y1
+        lappend trunks $net [expr {($x0 + $x1) / 2}]
+    }
+}
+set slots [trunk_slots $files(dac_array) $trunks]
+set lower {}
+set upper {}
+foreach slot $slots {
+    if {[lindex $slot 1] < [lindex $slots 0 1] + 5.0} {
+        lappend lower $slot
+    } else {
+        lappend upper $slot
+    }
+}
+if {[llength $lower] + [llength $upper] != 18 || [lindex $upper 0 1] - [lindex $lower end 1] < 8.0} {
+    error "meanta: the array's low-bit slots are not two bands of 10 and 8"
+}
+set column_x [expr {$array_x - 7.5}]
+foreach {band step} [list [lsort -real -decreasing -index 1 $lower] -3.2 $upper 3.2] {
+    set y [expr {[lindex $band end 1] + ($step < 0 ? -2.0 : 2.0)}]
+    set index 0
+    foreach slot $band {
+        lassign $slot net slot_y
+        set slot_y [expr {$array_y + $slot_y}]
+        set diode_y [expr {$array_y + $y + $step * $index}]
+        set x [expr {$array_x - 5.1 + 0.5 * $index}]
+        via1 $x $slot_y
+        vwire m1 $x $slot_y $diode_y 0.2
+        hwire m1 $diode_y $column_x $x 0.3
+        antenna_diode d[string tolower $net]_[expr {$step < 0 ? 0 : 1}] $column_x $diode_y
+        incr index
+    }
+}
+
 # VSS stacks from metal1 to metal5 in two opposite corners. Magic's lef write -hide obstructs each
 # layer only over the bounding box of its own paint, so each layer must reach all four edges for
 # the LEF to obstruct it over the whole macro.
@@ -508,6 +598,9 @@ puts [format "meanta: OUT runs %.1f um from the array's trunk to its pin, on met
     [expr {$out_y - $trunk_top + $width - $out_x}]]
 
 save meanta
+load $diode
+save $diode
+load meanta
 gds write meanta.gds
 
 # Write the LEF with every layer obstructed outside the pins

@@ -24,4 +24,32 @@ xdrv7 CODE7 d7 db7 VDD VSS switch_driver
 * current array
 xarr OUT VDD d0 d1 d2 d3 d4 d5 d6 d7 db0 db1 db2 db3 db4 db5 db6 db7 gline gref vcas VSS dac_array
 
+* antenna diodes, W 1.5 um, L 1.5 um
+* Each TRIM track of the mirror reaches its steering inverters on metal3 alone, and each
+* switch-line slot of bits 0 to 4 reaches its few switch gates on metal2 alone, so each gets
+* a diode of its own. Bits 1 to 4 have a slot in each of the array's two middle rows.
+xdant_trim0 VSS TRIM0 sky130_fd_pr__diode_pw2nd_05v5 area=2.25 perim=6
+xdant_trim1 VSS TRIM1 sky130_fd_pr__diode_pw2nd_05v5 area=2.25 perim=6
+xdant_trim2 VSS TRIM2 sky130_fd_pr__diode_pw2nd_05v5 area=2.25 perim=6
+xdant_trim3 VSS TRIM3 sky130_fd_pr__diode_pw2nd_05v5 area=2.25 perim=6
+xdant_trim4 VSS TRIM4 sky130_fd_pr__diode_pw2nd_05v5 area=2.25 perim=6
+xdant_d0_0 VSS d0 sky130_fd_pr__diode_pw2nd_05v5 area=2.25 perim=6
+xdant_db0_0 VSS db0 sky130_fd_pr__diode_pw2nd_05v5 area=2.25 perim=6
+xdant_d1_0 VSS d1 sky130_fd_pr__diode_pw2nd_05v5 area=2.25 perim=6
+xdant_d1_1 VSS d1 sky130_fd_pr__diode_pw2nd_05v5 area=2.25 perim=6
+xdant_db1_0 VSS db1 sky130_fd_pr__diode_pw2nd_05v5 area=2.25 perim=6
+xdant_db1_1 VSS db1 sky130_fd_pr__diode_pw2nd_05v5 area=2.25 perim=6
+xdant_d2_0 VSS d2 sky130_fd_pr__diode_pw2nd_05v5 area=2.25 perim=6
+xdant_d2_1 VSS d2 sky130_fd_pr__diode_pw2nd_05v5 area=2.25 perim=6
+xdant_db2_0 VSS db2 sky130_fd_pr__diode_pw2nd_05v5 area=2.25 perim=6
+xdant_db2_1 VSS db2 sky130_fd_pr__diode_pw2nd_05v5 area=2.25 perim=6
+xdant_d3_0 VSS d3 sky130_fd_pr__diode_pw2nd_05v5 area=2.25 perim=6
+xdant_d3_1 VSS d3 sky130_fd_pr__diode_pw2nd_05v5 area=2.25 perim=6
+xdant_db3_0 VSS db3 sky130_fd_pr__diode_pw2nd_05v5 area=2.25 perim=6
+xdant_db3_1 VSS db3 sky130_fd_pr__diode_pw2nd_05v5 area=2.25 perim=6
+xdant_d4_0 VSS d4 sky130_fd_pr__diode_pw2nd_05v5 area=2.25 perim=6
+xdant_d4_1 VSS d4 sky130_fd_pr__diode_pw2nd_05v5 area=2.25 perim=6
+xdant_db4_0 VSS db4 sky130_fd_pr__diode_pw2nd_05v5 area=2.25 perim=6
+xdant_db4_1 VSS db4 sky130_fd_pr__diode_pw2nd_05v5 area=2.25 perim=6
+
 .ends meanta
