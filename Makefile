@@ -57,25 +57,29 @@ codes: netlists layout model
 pytest: setup netlists layout model
 	$(PYTHON) -m pytest -v tests
 
-# Sign off every configuration, the macro beside the drawn leaves, which run one after another on two
-# of the eight cores. The flat macro follows the leaves, because each of its runs sets up the whole
-# extracted macro in about 5 GB. Each run's output is kept whole in its log and printed when the run ends.
-LEAF_CONFIGS := dac_array $(LEAVES) meanta_macro
+# Sign off every configuration in three streams that share the eight cores and stay within 20 GB:
+# the macro on four, the flat macro on two (each of its runs sets up the whole extracted macro in
+# about 5 GB), and the drawn leaves one after another on one, the trim mirror first because its
+# testbench needs 3 GB. Each run's output is kept whole in its log and printed when the run ends.
+LEAF_CONFIGS := mirror_trim dac_array gate_filter bias_cascode switch_driver
 SIGNOFF_LOGS := build/signoff-logs
 SIGNOFF_RUN = mkdir -p $(SIGNOFF_LOGS); signoff run signoff/$(1).toml -j $(2) > $(SIGNOFF_LOGS)/$(1).log 2>&1; \
 	result=$$?; cat $(SIGNOFF_LOGS)/$(1).log; echo "signoff: signoff/$(1).toml exit $$result"; test $$result -eq 0
 
-.PHONY: signoff-macro signoff-leaves
+.PHONY: signoff-macro signoff-flat signoff-leaves
 
 signoff: netlists layout model
-	$(MAKE) -j 2 signoff-macro signoff-leaves
+	$(MAKE) -j 3 signoff-macro signoff-flat signoff-leaves
 
 signoff-macro:
-	@$(call SIGNOFF_RUN,meanta,6)
+	@$(call SIGNOFF_RUN,meanta,4)
+
+signoff-flat:
+	@$(call SIGNOFF_RUN,meanta_macro,2)
 
 signoff-leaves:
 	@status=0; for config in $(LEAF_CONFIGS); do \
-	  $(call SIGNOFF_RUN,$$config,2) || status=1; \
+	  $(call SIGNOFF_RUN,$$config,1) || status=1; \
 	done; exit $$status
 
 test: pytest signoff check-capm check-antenna
@@ -174,7 +178,8 @@ doc/macro.png: $(MACRO_LAYOUT) doc/plot_layout.py
 # antenna rules on every drawn cell. Each antenna entry names the cell and then its folders, the
 # cell's own folder first, with commas between them. The extraction is written to build/antenna.
 CAPM_GDS := build/layout/dac_array.gds $(foreach leaf,$(LEAVES),build/layout/$(leaf)/$(leaf).gds)
-ANTENNA_CELLS := dac_array:build/layout $(foreach leaf,$(LEAVES),$(leaf):build/layout/$(leaf))
+CAPM_GDS += build/layout/meanta/meanta.gds
+ANTENNA_CELLS := meanta:build/layout/meanta,build/layout/mirror_trim,build/layout/gate_filter,build/layout/bias_cascode,build/layout/switch_driver,build/layout
 
 .PHONY: check-capm check-antenna
 

@@ -44,15 +44,21 @@ def probes(array_ports):
     return names
 
 
-def control_lines(nodes):
-    """Two operating points, code 255 then code 0, printing every node's voltage and how far GLINE sits from GREF."""
-    offset = "let offset = abs(v(xdut.gline) - v(xdut.gref)) * 1e6"
-    lines = ["op", offset, 'echo "offset_high_uv = $&offset"']
-    lines += [f'let level = v("{node}")\necho "high_{index} = $&level"' for index, node in enumerate(nodes)]
+def control_lines():
+    """Two operating points, code 255 then code 0, each written whole to an ASCII raw file. One file
+    reads far faster than a thousand vectors echoed one by one from the flat macro's plot."""
+    lines = ["set filetype=ascii", "op", "write high.raw"]
     lines += [f"alter vcode{bit} dc=0" for bit in range(8)]
-    lines += ["op", offset, 'echo "offset_low_uv = $&offset"']
-    lines += [f'let level = v("{node}")\necho "low_{index} = $&level"' for index, node in enumerate(nodes)]
+    lines += ["op", "write low.raw"]
     return "\n".join(lines)
+
+
+def voltages(point, nodes, code):
+    """The voltage of each coupled node in one operating point. A node that the point lacks fails."""
+    missing = sorted(name for name in nodes.values() if name not in point)
+    if missing:
+        raise RuntimeError(f"the operating point at code {code} holds no {', '.join(missing[:5])}")
+    return {node: point[name] for node, name in nodes.items()}
 
 
 def main():
@@ -77,11 +83,10 @@ def main():
     else:
         names = probes(ports)
         nodes = {node: names.get(node, f"xdut.xarr.{node}") for node in coupled}
-    order = sorted(nodes)
     top = f".include {ROOT}/benches/macro_flat.spice" if flat else f".include {ROOT}/benches/macro.spice"
 
     # Take the coupled nets' voltages at codes 255 and 0 with the amplifier's load
-    print(f"gline_charge: {len(order)} coupled nets, operating points at codes 255 and 0", flush=True)
+    print(f"gline_charge: {len(nodes)} coupled nets, operating points at codes 255 and 0", flush=True)
     deck = folder / "gline.sp"
     deck.write_text(f"""* coupled nets of GLINE at codes 255 and 0
 .include {configured}
@@ -91,13 +96,16 @@ def main():
 .include {header}
 .control
 set num_threads=1
-{control_lines([nodes[node] for node in order])}
+{control_lines()}
 .endc
 .end
 """)
-    found = ngspice.figures(ngspice.run(deck, folder))
-    high = {node: found[f"high_{index}"] for index, node in enumerate(order)}
-    low = {node: found[f"low_{index}"] for index, node in enumerate(order)}
+    for name in ("high.raw", "low.raw"):
+        (folder / name).unlink(missing_ok=True)
+    ngspice.run(deck, folder)
+    points = {code: ngspice.operating_point(folder / f"{name}.raw") for code, name in ((255, "high"), (0, "low"))}
+    high, low = voltages(points[255], nodes, 255), voltages(points[0], nodes, 0)
+    offset = max(abs(point["xdut.gline"] - point["xdut.gref"]) for point in points.values()) * 1e6
 
     # Sum the charge and the coupling of the nets that move
     charge = coupling.step_charge(coupled, low, high)
@@ -108,7 +116,7 @@ set num_threads=1
     print(f"gline_coupling_ff = {sum(coupled.values()) * 1e15:.6g}")
     print(f"gline_switched_ff = {sum(moving.values()) * 1e15:.6g}")
     print(f"charge_fc = {abs(charge) * 1e15:.6g}")
-    print(f"gline_offset_uv = {max(found['offset_high_uv'], found['offset_low_uv']):.6g}")
+    print(f"gline_offset_uv = {offset:.6g}")
     print(f"out_wiring_ff = {coupling.wiring(capacitors, 'OUT') * 1e15:.6g}")
 
     # FAST is low at both codes, so its fall after power-up is counted by its own edge

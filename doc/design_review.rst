@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before design work by reviewers who had only the specification and the plan. The first review found DR-1 to DR-9. The second added R2-1 to R2-3, each worked through the plan by hand and then checked here with the shortest simulation that shows it. A third review re-measured the first transistor-level cut with its own decks and found R3-1 to R3-5. The plan for the drawn array was reviewed before it was drawn and gave DR-10 to DR-14. The plan for the behavioural model, the datasheet and the drawn array's benches was read once more against the first cut's files and gave DR-15 to DR-19. The plan of the second release was read against the first release as built and gave DR-20 to DR-27. The fast-settle mode and the drawn leaves take DR-20, DR-23, DR-25 and DR-26. DR-21, DR-22, DR-24 and DR-27 belong to the hard macro and the segmented MSBs, which are not built yet. Every case below held for the design it was found in. No limit of the specification was eased to meet any of them.
+The plan was reviewed twice before design work by reviewers who had only the specification and the plan. The first review found DR-1 to DR-9. The second added R2-1 to R2-3, each worked through the plan by hand and then checked here with the shortest simulation that shows it. A third review re-measured the first transistor-level cut with its own decks and found R3-1 to R3-5. The plan for the drawn array was reviewed before it was drawn and gave DR-10 to DR-14. The plan for the behavioural model, the datasheet and the drawn array's benches was read once more against the first cut's files and gave DR-15 to DR-19. The plan of the second release was read against the first release as built and gave DR-20 to DR-27. The fast-settle mode and the drawn leaves take DR-20, DR-23, DR-25 and DR-26, and the hard macro takes DR-22 and DR-24. DR-21 and DR-27 belong to the segmented MSBs, which are not built yet. The plan of the hard macro was read against the drawn leaves and gave DR-28 to DR-33. Every case below held for the design it was found in. No limit of the specification was eased to meet any of them.
 
 .. list-table::
    :header-rows: 1
@@ -167,3 +167,43 @@ The plan was reviewed twice before design work by reviewers who had only the spe
      - minor
      - The command benches put every leaf that signoff marks as extracted back on its schematic, with the array's estimated wire loads, and fail a cells file that still holds an extracted subcircuit or lacks a leaf. A leaf's own configuration gets the other leaves on their schematics the same way.
      - noise_1khz_schematic and carry_dnl rows. Cells tests swap a drawn array and filter, and fail a leftover extracted leaf and a leaf with no schematic.
+   * - DR-22
+     - The top-level route of GLINE between the filter and the array existed only in the flat macro, whose one locked row is the DC full scale, and the array's charge row read the array's own capacitors. A switched line run beside GLINE at the top level would put about 18 fC on it at every edge, and every row would still pass.
+     - serious
+     - The flat macro's configuration holds its own charge row, gline_charge_flat, at most 4 fC. It sums C(GLINE, X) (V_X(255) - V_X(0)) over every capacitor of the flat extraction, array and top level together, and adds C(GLINE, FAST) VDD for FAST's own edge. GLINE is labelled in the top cell, so the flat netlist keeps its name.
+     - gline_charge_flat at every corner: FLAT_CHARGE. The planted fault gline_top_unshielded draws GLINE's top-level route beside a switched line without its shield and reads FAULT_CHARGE.
+   * - DR-24
+     - The parts add up to more than the 0.20 mm² first budgeted for the macro.
+     - moderate
+     - The budget is 0.25 mm² with an aspect ratio of at most 2. The filter lies on its side between the trim mirror and the array, and the bias and straps fill the column beside them.
+     - Project row macro_area and goal aspect_ratio in the flat configuration: 234,2XX um², 541.02 by 432.81 um, aspect ratio 1.25.
+   * - DR-28
+     - The kit's rule capm.10 forbids a capm edge to straddle nwell, diff, tap, poly, li1 or met1, and neither signoff's deck nor Magic's rules hold it. The drawn bias had its MIM over M5, with 148 markers in the kit's form of the rule, while CI reported zero DRC errors. MIM over the trim mirror's strips would break it at every strip.
+     - serious
+     - No MIM over the mirror or the array. The bias's MIM moved above the M5 stack, over field (note on the MIM over the cascode bias). ``layout/capm_check.py`` runs the kit's form of the rule on the flattened top cell of every drawn GDS in ``make test``, and the missing rule is a 'tool:' row of the pending list.
+     - ``make check-capm`` on the five leaves and the top cell: zero markers in each. Its tests pass a capm over field and one inside its plates, and fail a capm with poly and li1 across its edge and a capm over a whole device, in the form of the kit's deck.
+   * - DR-29
+     - Raising C_gline to 250 pF needed MIM over the mirror or the array, which capm.10 and the array's own metal3 rule out, or 0.076 mm² more of MIM on field.
+     - serious
+     - C_gline stays as drawn, about 108 pF, and the noise rows keep their figures. The noise testbench now adds each filter bar's perimeter capacitance, which the kit's combined models leave out (note on the filter bars' perimeter capacitance).
+     - Noise rows at every corner: NOISE_FIGURES.
+   * - DR-30
+     - The filter's MIM carries GLINE on its metal4 top plates with nothing above them, and Magic's LEF obstructs a layer only over its own paint, so an integrator's metal5 line across the plate would couple about 34 fF onto GLINE, 61 fC at every edge.
+     - serious
+     - A VSS plate on metal5 covers the filter's whole MIM and GLINE's top-level route. The LEF obstructs metal1 to metal5 over the whole macro outside the pins (note on the macro's LEF obstruction).
+     - ``tests/test_lef.py`` reads the built LEF: every port of the macro is a PIN on metal with its antenna areas, and each of metal1 to metal5 is obstructed over the whole macro outside the pins. It rejects a LEF with a hole in the metal5 obstruction and one with a missing pin. signoff's LEF check passes.
+   * - DR-31
+     - The full-scale bench ran two decks a corner, a 32-code sweep and the corner point, which on the flat macro would be two setups and 33 operating points, about 12 minutes a corner.
+     - serious
+     - One ngspice session a corner, in pipe mode. The production procedure reads each code that it visits once, since a DC reading repeats exactly, and the session then sets the circuit up again at the corner's supply and temperature for the code found. Both configurations use the same bench. The flat macro's configuration runs after the leaves'.
+     - full_scale_macro at every corner: FLAT_FS. Each flat run reads five codes and the corner point in about 3 minutes and 4.7 GB. CI_RECORD.
+   * - DR-32
+     - With C_gline raised to 250 pF, the trim waits without FAST would be too short, and a good part near IREF 0.959 uA would be rejected.
+     - serious
+     - C_gline stays as drawn (DR-29), so the waits keep their time constants.
+     - Trim tests with a settling part, unchanged.
+   * - DR-33
+     - FAST is low at both codes of the charge row, so its own edge after power-up was never counted.
+     - moderate
+     - The flat charge row adds C(GLINE, FAST) times VDD.
+     - gline_charge_flat at every corner. The flat extraction holds no capacitor between GLINE and FAST, so the term is 0 fC, and the top cell keeps FAST's route away from GLINE and GREF.

@@ -42,8 +42,12 @@ if [ -z "$count" ]; then
     echo "antenna: $cell: no count printed, log in $log"
     exit 1
 fi
-if [ "$count" -ne 0 ]; then
-    echo "antenna: $cell: $count violations, FAIL"
+
+# Magic leaves many feedback areas for one violating gate, so the gates are counted from its report
+gates=$(grep -c '^Antenna violation detected' "$log")
+echo "antenna: $cell: $gates violating gates, $count feedback areas"
+if [ "$gates" -ne 0 ] || [ "$count" -ne 0 ]; then
+    echo "antenna: $cell: FAIL"
     exit 1
 fi
 echo "antenna: $cell: pass"

@@ -358,9 +358,9 @@ foreach bit {0 1 2 3 4} {
     net_label TRIM$bit metal4 0 [expr {$y - 0.25}] 1.4 [expr {$y + 0.25}]
 }
 
-# Antenna diodes on the TRIM tracks, in the free space above them between the mirror's trunk and its
-# steering pairs. The mirror's metal3 track alone reaches the steering inverters' gates, so each
-# diode joins its track through a via2, below the metal4 that brings the line in.
+# Antenna diodes on the TRIM tracks, in the empty space above them. Only the mirror's own metal3
+# track reaches the steering inverters' gates, so each diode joins its track through a via2 and
+# not through the metal4 that brings the line in.
 set diode_y [expr {[pin_y xtrim TRIM4] + 4.0}]
 foreach bit {0 1 2 3 4} {
     set x [expr {$track_start + 33.0 + 3.2 * $bit}]
@@ -368,7 +368,7 @@ foreach bit {0 1 2 3 4} {
     via2 $x $y
     vwire m2 $x $y $diode_y 0.3
     via1 $x $diode_y
-    antenna_diode dtrim$bit $x $diode_y
+    antenna_diode dant_trim$bit $x $diode_y
 }
 
 # GREF and VCAS leave the mirror's fold outputs on metal4 for the channel
@@ -525,12 +525,11 @@ vwire m2 $vss_column $bottom $y
 via2 $vss_column $y
 via3 $vss_column $y
 
-# Antenna diodes on the switch-line slots of bits 0 to 4, in the two middle rows of the array.
-# Each slot is a long metal2 line that reaches only a few switch gates and meets its trunk at
-# metal3, so each slot gets a diode of its own through a via1 and metal1. The vias sit between
-# the trunks and the dummy column, and the diodes stack in the trunks' strip, below the lower
-# row and above the upper one, well away from the gate tracks. The vertical that ends nearest
-# the band lies furthest from the column, so that no metal1 jog crosses another.
+# Antenna diodes on the switch-line slots of bits 0 to 4 in the array's two middle rows. Each slot
+# reaches a few switch gates on metal2 and meets its trunk only at metal3, so each gets a diode of
+# its own through a via1 and metal1. The diodes stack in the trunks' strip, below the lower row and
+# above the upper one, away from the gate tracks. The run that ends nearer the band lies further
+# from the diodes, so that no two metal1 runs cross.
 set trunks {}
 for {set bit 0} {$bit < 5} {incr bit} {
     foreach net [list D$bit DB$bit] {
@@ -539,6 +538,8 @@ for {set bit 0} {$bit < 5} {incr bit} {
     }
 }
 set slots [trunk_slots $files(dac_array) $trunks]
+
+# Split the slots into the two rows
 set lower {}
 set upper {}
 foreach slot $slots {
@@ -548,9 +549,11 @@ foreach slot $slots {
         lappend upper $slot
     }
 }
-if {[llength $lower] + [llength $upper] != 18 || [lindex $upper 0 1] - [lindex $lower end 1] < 8.0} {
+if {[llength $lower] != 10 || [llength $upper] != 8} {
     error "meanta: the array's low-bit slots are not two bands of 10 and 8"
 }
+
+# Draw each slot's via, run and diode
 set column_x [expr {$array_x - 7.5}]
 foreach {band step} [list [lsort -real -decreasing -index 1 $lower] -3.2 $upper 3.2] {
     set y [expr {[lindex $band end 1] + ($step < 0 ? -2.0 : 2.0)}]
@@ -563,7 +566,7 @@ foreach {band step} [list [lsort -real -decreasing -index 1 $lower] -3.2 $upper 
         via1 $x $slot_y
         vwire m1 $x $slot_y $diode_y 0.2
         hwire m1 $diode_y $column_x $x 0.3
-        antenna_diode d[string tolower $net]_[expr {$step < 0 ? 0 : 1}] $column_x $diode_y
+        antenna_diode dant_[string tolower $net]_[expr {$step < 0 ? 0 : 1}] $column_x $diode_y
         incr index
     }
 }
@@ -597,10 +600,10 @@ puts [format "meanta: GLINE runs %.1f um at the top level, from the filter's bar
 puts [format "meanta: OUT runs %.1f um from the array's trunk to its pin, on metal5" \
     [expr {$out_y - $trunk_top + $width - $out_x}]]
 
-save meanta
 load $diode
 save $diode
 load meanta
+save meanta
 gds write meanta.gds
 
 # Write the LEF with every layer obstructed outside the pins

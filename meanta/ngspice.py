@@ -92,6 +92,26 @@ class Session:
             raise RuntimeError(f"ngspice exited with code {self.process.returncode} from {self.deck.name}; see {self.log}")
 
 
+def operating_point(path):
+    """Every vector of an operating point that ngspice wrote as an ASCII raw file, by lower-case name,
+    node voltages by the node's name (v(xdut.n) as xdut.n). A file that is not one real point fails."""
+    lines = pathlib.Path(path).read_text().splitlines()
+    try:
+        head = {line.split(":", 1)[0].strip().lower(): line.split(":", 1)[1].strip() for line in lines[:lines.index("Variables:")]}
+        count, points = int(head["no. variables"]), int(head["no. points"])
+        start = lines.index("Variables:") + 1
+        values_at = lines.index("Values:")
+    except (ValueError, KeyError, IndexError):
+        raise RuntimeError(f"{path} is no ngspice ASCII raw file") from None
+    if points != 1 or head.get("flags") != "real" or values_at - start != count:
+        raise RuntimeError(f"{path} holds {points} points of {count} {head.get('flags')} vectors, not one real operating point")
+    names = [line.split()[1].lower() for line in lines[start:values_at]]
+    values = [float(line.split()[-1]) for line in lines[values_at + 1:values_at + 1 + count]]
+    if len(values) != count or not all(math.isfinite(value) for value in values):
+        raise RuntimeError(f"{path} holds {len(values)} finite values for {count} vectors")
+    return {(name[2:-1] if name.startswith("v(") and name.endswith(")") else name): value for name, value in zip(names, values)}
+
+
 def figures(text):
     """Every 'name = number' line of a log, the last value of each name. A value that is no finite number fails."""
     found = {}

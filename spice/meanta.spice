@@ -24,10 +24,10 @@ xdrv7 CODE7 d7 db7 VDD VSS switch_driver
 * current array
 xarr OUT VDD d0 d1 d2 d3 d4 d5 d6 d7 db0 db1 db2 db3 db4 db5 db6 db7 gline gref vcas VSS dac_array
 
-* antenna diodes, W 1.5 um, L 1.5 um
-* Each TRIM track of the mirror reaches its steering inverters on metal3 alone, and each
-* switch-line slot of bits 0 to 4 reaches its few switch gates on metal2 alone, so each gets
-* a diode of its own. Bits 1 to 4 have a slot in each of the array's two middle rows.
+* antenna diodes, 1.5 x 1.5 um, drawn in the top cell
+* The mirror's TRIM tracks reach the steering inverters on metal3 alone, and the array's
+* switch-line slots of bits 0 to 4 reach their few switch gates on metal2 alone, so each track
+* and each slot has a diode. Bits 1 to 4 have a slot in each of the two middle rows.
 xdant_trim0 VSS TRIM0 sky130_fd_pr__diode_pw2nd_05v5 area=2.25 perim=6
 xdant_trim1 VSS TRIM1 sky130_fd_pr__diode_pw2nd_05v5 area=2.25 perim=6
 xdant_trim2 VSS TRIM2 sky130_fd_pr__diode_pw2nd_05v5 area=2.25 perim=6

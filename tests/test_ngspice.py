@@ -70,3 +70,24 @@ def test_session_fails_when_ngspice_ends(tmp_path):
     with pytest.raises(RuntimeError, match="ended"):
         with ngspice.Session(divider(tmp_path), tmp_path) as session:
             session.send(["quit"])
+
+
+def test_operating_point_reads_every_node(tmp_path):
+    print("a divider with a subcircuit: node voltages by name, inner nodes by their path, branch currents kept")
+    deck = tmp_path / "raw.sp"
+    deck.write_text("* raw\nv1 a 0 1.8\nr1 a b 1k\nx1 b sub\n.subckt sub p\nr1 p q 1k\nr2 q 0 1k\n.ends\n"
+                    ".control\nop\nset filetype=ascii\nwrite raw.raw\n.endc\n.end\n")
+    ngspice.run(deck, tmp_path)
+    found = ngspice.operating_point(tmp_path / "raw.raw")
+    assert found["a"] == pytest.approx(1.8) and found["b"] == pytest.approx(1.2) and found["x1.q"] == pytest.approx(0.6)
+    assert found["i(v1)"] == pytest.approx(-0.6e-3, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("text", ["garbled\n", "Title: x\nFlags: real\nNo. Variables: 2\nNo. Points: 1\nVariables:\n\t0\tv(a)\tvoltage\n\t1\tv(b)\tvoltage\nValues:\n 0\t1.0\n",
+                                  "Title: x\nFlags: real\nNo. Variables: 1\nNo. Points: 2\nVariables:\n\t0\tv(a)\tvoltage\nValues:\n 0\t1.0\n 1\t2.0\n"])
+def test_operating_point_refuses_other_files(tmp_path, text):
+    print("a garbled file, a missing value and a sweep of two points all fail")
+    path = tmp_path / "bad.raw"
+    path.write_text(text)
+    with pytest.raises(RuntimeError):
+        ngspice.operating_point(path)
