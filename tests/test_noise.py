@@ -201,14 +201,12 @@ def chain_terms(ohms, node_capacitance, line_capacitance, reference_ohms, gm, fr
     return terms
 
 
-def test_resistor_probes_give_each_resistor_its_own_transfer(tmp_path):
-    print("three 10 MOhm segments corrected to 9 MOhm, 5 pF at each end, 20 pF on the line: the last one dominates at 1 kHz")
-    ports, found = noise.filter_resistors(CHAIN)
-    resistors = [{"name": name, "nets": (first, second), "model_ohms": 10e6, "ohms": 9e6, "substrate": "vss", "sidewall_farads": 0.0}
-                 for name, first, second in found]
-    deck = tmp_path / "chain.sp"
+def probe_chain(tmp_path, name, cells_text, ports, resistors):
+    """.noise of a three-resistor filter between a 100 kOhm source and 20 pF, read as the current that
+    a 100 uS transconductance draws from GLINE, with the testbench's probes and corrections."""
+    deck = tmp_path / f"{name}.sp"
     deck.write_text(f"""* filter chain with a known answer
-{CHAIN}
+{cells_text}
 .subckt chip VSS
 vref top VSS 0
 rreference top gref 100k
@@ -223,12 +221,20 @@ rinput input 0 1k
 {noise.resistor_lines(ports, resistors)}.control
 noise v(sense) vinput dec 10 1 100k 1
 setplot noise1
-wrdata {tmp_path}/onoise.txt onoise_spectrum {" ".join(f"onoise_rprobe{index}" for index in range(3))}
+wrdata {tmp_path}/onoise_{name}.txt onoise_spectrum {" ".join(f"onoise_rprobe{index}" for index in range(3))}
 .endc
 .end
 """)
     ngspice.run(deck, tmp_path)
-    frequencies, total, probes = noise.probed_noise(tmp_path / "onoise.txt", 3)
+    return noise.probed_noise(tmp_path / f"onoise_{name}.txt", 3)
+
+
+def test_resistor_probes_give_each_resistor_its_own_transfer(tmp_path):
+    print("three 10 MOhm segments corrected to 9 MOhm, 5 pF at each end, 20 pF on the line: the last one dominates at 1 kHz")
+    ports, found = noise.filter_resistors(CHAIN)
+    resistors = [{"name": name, "nets": (first, second), "model_ohms": 10e6, "ohms": 9e6, "substrate": "vss", "sidewall_farads": 0.0}
+                 for name, first, second in found]
+    frequencies, total, probes = probe_chain(tmp_path, "chain", CHAIN, ports, resistors)
 
     expected = chain_terms([9e6] * 3, 5e-12, 20e-12, 100e3, 1e-4, 1e3, 27.0)
     found_terms = [noise.resistor_term(noise.at_frequency(frequencies, probe, 1e3), 9e6) for probe in probes]
@@ -260,29 +266,7 @@ def test_bars_get_their_perimeter_capacitance(tmp_path):
     assert [entry["substrate"] for entry in resistors] == ["vss"] * 3
     assert resistors[0]["sidewall_farads"] == pytest.approx(2 * (20000 + 4.16 + 0.35) * 1e-6 * 5.04e-11, abs=0)
 
-    deck = tmp_path / "bars.sp"
-    deck.write_text(f"""* kit bars with a known answer
-{KIT_BAR}
-.subckt chip VSS
-vref top VSS 0
-rreference top gref 100k
-xfilt gref gline VSS VSS VSS gate_filter
-cline gline VSS 20p
-.ends
-xdut 0 chip
-gsense sense 0 xdut.gline 0 1e-4
-rsense sense 0 1 noisy=0
-vinput input 0 dc 0 ac 1
-rinput input 0 1k
-{noise.resistor_lines(ports, resistors)}.control
-noise v(sense) vinput dec 10 1 100k 1
-setplot noise1
-wrdata {tmp_path}/onoise.txt onoise_spectrum {" ".join(f"onoise_rprobe{index}" for index in range(3))}
-.endc
-.end
-""")
-    ngspice.run(deck, tmp_path)
-    frequencies, total, probes = noise.probed_noise(tmp_path / "onoise.txt", 3)
+    frequencies, total, probes = probe_chain(tmp_path, "bars", KIT_BAR, ports, resistors)
     ohms = [entry["ohms"] for entry in resistors]
     found_terms = [noise.resistor_term(noise.at_frequency(frequencies, probe, 1e3), value) for probe, value in zip(probes, ohms)]
 
