@@ -57,29 +57,26 @@ codes: netlists layout model
 pytest: setup netlists layout model
 	$(PYTHON) -m pytest -v tests
 
-# Sign off every configuration in three streams that share the eight cores and stay within 20 GB:
-# the macro on four, the flat macro on two (each of its runs sets up the whole extracted macro in
-# about 5 GB), and the drawn leaves one after another on one, the trim mirror first because its
-# testbench needs 3 GB. Each run's output is kept whole in its log and printed when the run ends.
-LEAF_CONFIGS := mirror_trim dac_array gate_filter bias_cascode switch_driver
+# Sign off every configuration in two streams that share the cores and stay within 20 GB: the macro
+# on four cores, and beside it the flat macro and then the drawn leaves one after another on two. Each
+# flat run sets up the whole extracted macro in about 5 GB, so the flat macro and the macro's four runs
+# never meet a third heavy run. Each run's output is kept whole in its log and printed when it ends.
+LEAF_CONFIGS := meanta_macro mirror_trim dac_array gate_filter bias_cascode switch_driver
 SIGNOFF_LOGS := build/signoff-logs
 SIGNOFF_RUN = mkdir -p $(SIGNOFF_LOGS); signoff run signoff/$(1).toml -j $(2) > $(SIGNOFF_LOGS)/$(1).log 2>&1; \
 	result=$$?; cat $(SIGNOFF_LOGS)/$(1).log; echo "signoff: signoff/$(1).toml exit $$result"; test $$result -eq 0
 
-.PHONY: signoff-macro signoff-flat signoff-leaves
+.PHONY: signoff-macro signoff-leaves
 
 signoff: netlists layout model
-	$(MAKE) -j 3 signoff-macro signoff-flat signoff-leaves
+	$(MAKE) -j 2 signoff-macro signoff-leaves
 
 signoff-macro:
 	@$(call SIGNOFF_RUN,meanta,4)
 
-signoff-flat:
-	@$(call SIGNOFF_RUN,meanta_macro,2)
-
 signoff-leaves:
 	@status=0; for config in $(LEAF_CONFIGS); do \
-	  $(call SIGNOFF_RUN,$$config,1) || status=1; \
+	  $(call SIGNOFF_RUN,$$config,2) || status=1; \
 	done; exit $$status
 
 test: pytest signoff check-capm check-antenna
@@ -175,8 +172,9 @@ doc/macro.png: $(MACRO_LAYOUT) doc/plot_layout.py
 	$(PYTHON_EXE) doc/plot_layout.py --macro $@ build/layout/meanta/meanta.gds
 
 # Layout checks that signoff's decks leave out: the kit's capm.10 on every drawn GDS, and Magic's
-# antenna rules on every drawn cell. Each antenna entry names the cell and then its folders, the
-# cell's own folder first, with commas between them. The extraction is written to build/antenna.
+# antenna rules on the top cell, where every gate meets the wiring that drives it. The antenna entry
+# names the cell and then its folders, the cell's own folder first, with commas between them. The
+# extraction is written to build/antenna.
 CAPM_GDS := build/layout/dac_array.gds $(foreach leaf,$(LEAVES),build/layout/$(leaf)/$(leaf).gds)
 CAPM_GDS += build/layout/meanta/meanta.gds
 ANTENNA_CELLS := meanta:build/layout/meanta,build/layout/mirror_trim,build/layout/gate_filter,build/layout/bias_cascode,build/layout/switch_driver,build/layout

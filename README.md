@@ -2,6 +2,24 @@
 
 Meanta is an 8-bit current-sinking DAC hard macro on SKY130. It cancels ambient light at the transimpedance-amplifier input of a wearable PPG front end, so its current noise and full-scale error land directly in the optical signal. Full scale is 8.00 uA at code 255 (1 LSB = 31.4 nA), set by a 1.00 uA reference from the host and a 5-bit production trim. The macro runs from 1.62 to 1.98 V over -20 to 85 C, and every device is nfet_01v8 or pfet_01v8 with res_xhigh_po and cap_mim_m3_1 from the kit.
 
+## Hard macro
+
+The macro is one top cell, `meanta`, 541.02 by 432.81 um (0.2342 mm², aspect ratio 1.25). The trim mirror lies along the bottom edge. The gate filter is turned on its side above it, so that the bar joining its MIM's top plates ends under the array's GLINE trunk, and the current array sits above the filter with its switch drivers on its left. The cascode bias, the GREF and VCAS risers and the supply straps fill the column on the right. GLINE runs 18.9 um at the top level, shielded by VSS, and a VSS plate on metal5 covers it and the whole MIM, so that no route of yours above the macro can couple onto the gate line. OUT runs 132.9 um on metal5 to its pin. Twenty-three of the kit's antenna diodes (sky130_fd_pr__diode_pw2nd_05v5, 1.5 by 1.5 um) sit beside the drivers and above the trim mirror, on the array's switch-line slots of bits 0 to 4 and on the TRIM tracks, whose long metal reaches small gates with no diffusion before metal3 (note on the antenna ratios of the top cell). The analog pins are on the right edge and the digital pins on the left edge, all on metal4.
+
+![Drawn macro: the trim mirror along the bottom, the gate filter on its side above it, the current array at the top with the drivers on its left](doc/macro.png)
+
+| Pin | Edge | Position along the edge (um from the bottom) | Direction | Description |
+|---|---|---|---|---|
+| OUT | right | 431.2 to 432.8 | analog output | sinks the DAC current, compliance 0.55 to 1.4 V |
+| VSS | right | 426.8 to 429.8 | ground | |
+| VDD | right | 339.8 to 341.8 | supply | 1.62 to 1.98 V, also the dump node |
+| IREF | right | 120.2 to 120.8 | analog input | 1.00 uA sourced in by the host, sits near 0.93 V |
+| CODE7 to CODE0 | left | 420.2 down to 323.4, one beside each driver | input | DAC code, CODE7 is the MSB, static CMOS levels |
+| FAST | left | 129.6 to 130.1 | input | high bypasses the gate-line filter for fast settling after power-up and trim writes, must be low whenever OUT is measured, static CMOS levels |
+| TRIM4 to TRIM0 | left | 15.6 down to 12.0 | input | full-scale trim code, TRIM4 is the MSB, static |
+
+`make layout` draws every leaf and then the top cell into `build/layout/meanta/`: `meanta.mag`, `meanta.gds` and the LEF, `meanta.lef`. Magic writes the LEF with `lef write -hide`. Every pin in it is a PIN on metal4 at its edge with its antenna areas, and metal1 to metal5 are obstructed over the whole macro outside the pins, as `tests/test_lef.py` checks on every build. The sign-off GDS and the flat extracted netlist come from `signoff extract signoff/meanta_macro.toml meanta`, which writes `build/extracted/meanta.gds` and `build/extracted/meanta.spice`, and from every `signoff run` of that configuration. In the flat netlist the gate line and its source keep their names, gline and gref.
+
 ## Design
 
 ```
@@ -53,10 +71,25 @@ Each other leaf has a Magic script of its own under `layout/`, which shares a fe
 |---|---|---|---|
 | mirror_trim | 167 trim units as strips of 21 series gates under 21 shared poly columns, 0.69 um apart, the groups mirrored about the middle strip with two dummy strips at each end (every centroid offset 0.000 um), tap rows inside the stack for latch-up; the PMOS fold pairs common-centroid in the order P5 P1 P2 P5 P2 P1 P5, with the steering pairs and inverters beside them | 66,824 um² | trim step at most 1.5% (trim_block, the mirror alone) |
 | gate_filter | twelve 2035 um res_xhigh_po as 60 straight generator bars of 407 um in series (0.021 mm²), 39 MIM units of 30 x 30 um beside them (0.0351 mm² of capacitor on a 0.0374 mm² bottom plate, 1% over the MIM's budget of 0.037 mm², open in `signoff/pending`), the FAST switch in a deep n-well whose p-well is tapped to GREF, and its two inverters | 62,662 um² | output noise at 1 kHz at most 4 pA/rtHz (noise, each extracted bar's 4kT/R through its own transfer) |
-| bias_cascode | M5's three W 3.30 um segments stacked under its 30 x 30 um MIM | 1,032 um² | compliance at most 0.5% (the macro with the array on its schematic) |
+| bias_cascode | M5's three W 3.30 um segments stacked, with its 30 x 30 um MIM above them over field, so that no capm edge crosses diffusion, poly, li1 or metal1 (the kit's rule capm.10, note on the MIM over the cascode bias) | @@BIAS_AREA um² | compliance at most 0.5% (the macro with the array on its schematic) |
 | switch_driver | four columns, each a PMOS over its NMOS | 60 um² | settling of the 0-to-255 step within 3 us |
 
-The areas are each configuration's `CELL.area_um2` in the CI sign-off run, the bounding box of the GDS that Magic writes. The drawn leaves add 0.131 mm² to the array's 0.058 mm², so the blocks take about 0.19 mm² before the top-level wiring. In the macro's configuration the filter, bias and drivers are simulated extracted with the array. The trim mirror stays on its schematic there, because ngspice takes about 4 minutes and 3 GB to set up its 3,507 extracted segments in every testbench (note on simulating the trim mirror unit by unit), and that item is open in `signoff/pending`. Its schematic gives each branch of N units one chain whose segments take N as their multiplier. `spice/mirror_trim_units.py` types the drawn topology, every unit its own chain, from that netlist for LVS.
+The areas are each configuration's `CELL.area_um2` in the CI sign-off run, the bounding box of the GDS that Magic writes. The drawn leaves add 0.132 mm² to the array's 0.058 mm², so the blocks take about 0.19 mm², and the placed macro 0.234 mm². In the macro's configuration the filter, bias and drivers are simulated extracted with the array. The trim mirror stays on its schematic there, and that item is open in `signoff/pending`. With its strips extracted, each operating point of a macro testbench after a code change takes 6.7 s against 0.75 s, a transient about twice as long, and each run 4.7 GB against 1.9 GB, which would add about 275 CPU-minutes to CI (note on simulating the trim mirror unit by unit). Its schematic gives each branch of N units one chain whose segments take N as their multiplier. `spice/mirror_trim_units.py` types the drawn topology, every unit its own chain, from that netlist for LVS. The whole extracted macro, the drawn mirror included, is simulated in the flat configuration below.
+
+### Flat sign-off
+
+`signoff/meanta_macro.toml` lists the top cell alone, with its layout, the leaves' folders and the LEF, so DRC, LVS and extraction take the whole macro flat, about 5,300 devices. Its schematic is `spice/meanta.spice` over every leaf's netlist, the trim mirror typed unit by unit as drawn. Its testbenches include the flat extraction in place of the top level (`benches/macro_flat.spice`) and stay on ngspice's default solver, because KLU failed an operating point there (note on the operating points of the flat macro). The full-scale testbench is the same one as in the macro's configuration. It runs one ngspice session a corner, reads each code that the production search visits once, and then sets the circuit up again at the corner's supply and temperature for the code found: five codes and the corner point, about 3 minutes and 4.7 GB a corner on the flat macro. The charge testbench reads every capacitor of the flat extraction between GLINE and another net, so the top-level wiring counts as well as the array's, and adds FAST's own edge, C(GLINE, FAST) times VDD, because FAST is low at both codes. The configuration runs in its own stream on two cores beside the macro's and the leaves' (`make test`).
+
+| Row of the flat macro | Limit | Worst | Where |
+|---|---|---|---|
+| Full scale after trim, code 255, OUT at 0.9 V (the specification's, locked) | 7.88 to 8.12 uA | @@FLAT_FS_WORST | @@FLAT_FS_WHERE |
+| Charge onto GLINE for a 0-to-255 step, with FAST's edge | 4 fC | @@FLAT_CHARGE | ff_hot |
+| GLINE - GREF at the operating point, codes 255 and 0 | 20 uV | @@FLAT_OFFSET | |
+| Wiring on OUT, array and top level | 2 pF | @@OUT_WIRING | every corner |
+| Area, width and height | 0.25 mm², 707.1 um | 0.2342 mm², 541.02 by 432.81 um | |
+| Aspect ratio (a goal of the configuration) | 2 | 1.25 | |
+
+The full-scale search ends on trim code @@FLAT_CODES. The planted fault of this configuration draws FAST's route beside GLINE's top-level bar without its shield, which still passes DRC and LVS, and puts @@FLAT_FAULT fC onto GLINE.
 
 Magic's extraction counts the MIM's metal4 top plates over the metal3 bottom plate as about 3.2 pF of extra capacitance from GLINE to VSS, about 4.5% of the MIM, because the kit's Magic technology orders the MIM layer above metal5. The extracted filter therefore reads its resistor noise slightly low, and the schematic figure, which has no such term, is the higher of the two noise rows.
 
@@ -105,26 +138,14 @@ The 10 Hz noise is a stretch row of the specification, and it is missed: 87.0 pA
 
 The corners were also crossed, outside CI, at ss with 1.62 V and 85 C, ff with 1.62 V and 85 C, ff with 1.98 V and -20 C, and with the passives against the transistors (ss_cold with low R and C, ff_hot with high R and C), with `make crossings` on the macro's configuration: the array, filter, bias and drivers extracted and the trim mirror on its schematic. Every binding row that it runs (trim step and span of the mirror alone, compliance, noise at 1 kHz, settling, supply current and full scale at the three references) holds at every crossing, all 33 runs passed, and the 10 Hz stretch row is missed at each, 88.8 pA/rtHz at worst at ff with -20 C. The array's source M2 keeps 79.9 mV or more above its saturation voltage and the cascode M4 57.4 mV or more at every corner and crossing (headroom testbench, schematic; least at ss_cold and at ff with 85 C). The record of corner crossings has each figure with its command. The fast-settle and gate-line rows are not crossed.
 
-## Ports
-
-| Port | Direction | Description |
-|---|---|---|
-| VDD | supply | 1.62 to 1.98 V, also the dump node |
-| VSS | ground | |
-| IREF | analog input | 1.00 uA sourced in by the host, sits near 0.93 V |
-| CODE[7:0] | input | DAC code, CODE[7] is the MSB, static CMOS levels |
-| TRIM[4:0] | input | full-scale trim code, TRIM[4] is the MSB, static |
-| FAST | input | high bypasses the gate-line filter for fast settling after power-up and trim writes; must be low whenever OUT is measured; static CMOS levels |
-| OUT | analog output | sinks the DAC current, compliance 0.55 to 1.4 V |
-
 ## Using the project
 
 You need the SKY130 PDK at `$PDK_ROOT`, ngspice, xschem, Magic, Netgen, KLayout, OpenVAF, Python 3 with the packages in `requirements.txt`, and `signoff`, the sign-off command that this project relies on. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make` | netlists the leaf cells from their xschem schematics, checks the typed array netlist against its generator, draws the array and the four other leaves, and runs the main job: the codes testbench at typical with the drawn leaves extracted, which prints `error_lsb` |
-| `make test` | runs the Python tests, then `signoff run` on every configuration in `signoff/`: the macro on six cores beside the five drawn leaves, which run one after another on two; each run's output is kept in `build/signoff-logs/` and printed when it ends |
+| `make` | netlists the leaf cells from their xschem schematics, checks the typed array netlist against its generator, draws the array, the four other leaves and the top cell with its LEF, and runs the main job: the codes testbench at typical with the drawn leaves extracted, which prints `error_lsb` |
+| `make test` | runs the Python tests, then `signoff run` on every configuration in `signoff/` in three streams: the macro on four cores, the flat macro on two, and the five drawn leaves one after another on one; each run's output is kept in `build/signoff-logs/` and printed when it ends. Then it runs the two layout checks that signoff does not make: the kit's rule capm.10 on every drawn GDS (`make check-capm`) and Magic's antenna check on the top cell (`make check-antenna`) |
 
 `.ci/run` installs what these use, prints the open items in `signoff/pending`, and calls `make test`. The longer runs stay outside CI, and each records its results, failures included, under `doc/`:
 
@@ -136,7 +157,7 @@ You need the SKY130 PDK at `$PDK_ROOT`, ngspice, xschem, Magic, Netgen, KLayout,
 | `make gate-line` | [power-up and trim settling](doc/power-up.md) | the gate line's time constant and settle times at each corner (the record is written from its log) |
 | `make power-up` | [power-up and trim settling](doc/power-up.md) | the power-up and trim-write transient of the whole macro at ss_cold (about 5 minutes) |
 | `make plots` | `doc/*.png` | the datasheet's plots, each from its own run |
-| `make layout-plot` | `doc/layout.png`, `doc/leaves.png` | the pictures of the drawn array and of the four other leaves at one scale, from the built GDS |
+| `make layout-plot` | `doc/layout.png`, `doc/leaves.png`, `doc/macro.png` | the pictures of the drawn array, of the four other leaves at one scale and of the whole macro, from the built GDS |
 
 ## Production trim
 
@@ -154,9 +175,9 @@ The trim resolution depends on the reference. From the trim law, near 8.00 uA on
 | `spice/meanta.spice` | the top level, hand-written SPICE |
 | `model/meanta.va` | the behavioural model, Verilog-A |
 | `spice/dac_array.spice` | the current array's schematic netlist, typed by `spice/dac_array.py` |
-| `layout/` | the Magic scripts that draw the current array and the four other leaves, and the drawing procedures that they share |
+| `layout/` | the Magic scripts that draw the current array, the four other leaves and the top cell, the drawing procedures that they share, and the capm.10 and antenna checks (`capm_check.py`, `antenna.sh` with `antenna.tcl`) |
 | `spice/mirror_trim_units.py` | types the drawn trim mirror's LVS netlist, every trim unit its own chain, from the schematic's |
-| `benches/` | ngspice testbenches and the command benches (`fullscale.py`, `noise.py`, `carry.py`, `gline_charge.py`, `model.py`, and `gate_line.py` and `noise_split.py` outside CI) |
+| `benches/` | ngspice testbenches, the harness that they share (`harness.spice`, under `macro.spice` for the hierarchical macro and `macro_flat.spice` for the flat one), and the command benches (`fullscale.py`, `noise.py`, `carry.py`, `gline_charge.py`, `model.py`, and `gate_line.py` and `noise_split.py` outside CI) |
 | `meanta/` | the trim procedure, the linearity arithmetic, the measurement code of the command benches and the trim-yield record |
 | `crossings/` | the configuration of the corner crossings and the script that writes their record |
 | `tests/` | pytest tests, their cases in `tests/cases/` and planted faults in `tests/faults/` |
