@@ -151,17 +151,17 @@ The plan was reviewed twice before design work by reviewers who had only the spe
      - A transmission gate across the filter resistor puts junctions on GLINE, and ngspice's gmin alone then moves GLINE 58 to 105 uV off GREF through the 180 MOhm. The transient benches refuse a start 20 uV off, and the real junction leakage at 85 C would shift full scale by about 0.13 LSB.
      - serious
      - The FAST switch is one W 0.42 um, L 0.15 um nfet_01v8 in an isolated p-well over deep n-well at VDD, its body on GREF, its gate driven to VDD or VSS from FAST through two minimum inverters, all inside gate_filter. Both junctions then sit at V(GLINE) - V(GREF).
-     - gline_offset row at every corner (gline_charge testbench, FAST low, codes 255 and 0): 0.011, 0.004 and 0.004 uV at tt, ss_cold and ff_hot against 20 uV (CI sign-off run). The fast_power_up testbench holds power-up within 1 ms and the steps when FAST falls within 0.05 LSB at every corner: 0.288, 0.334 and 0.277 ms to power up at tt, ss_cold and ff_hot, 0.0086 LSB at most when FAST falls after power-up and 0.0079 LSB after a trim write (fast_power_up testbench, extracted leaves, note on fast settle).
+     - gline_offset row at every corner (gline_charge testbench, FAST low, codes 255 and 0): 0.0091, 0.0061 and 0.0067 uV at tt, ss_cold and ff_hot against 20 uV (CI sign-off run), and at most 0.0033 uV on the flat macro. The fast_power_up testbench holds power-up within 1 ms and the steps when FAST falls within 0.05 LSB at every corner: 0.288, 0.336 and 0.273 ms to power up at tt, ss_cold and ff_hot, 0.0087 LSB at most when FAST falls after power-up and 0.0075 LSB after a trim write (fast_power_up testbench, extracted leaves, note on fast settle).
    * - DR-23
      - CI took about 30 minutes on 8 cores, 17 of them in the model's planted fault, which reran the 30-sample inl row on two cores. Four leaf configurations and their rows would push it far past that.
      - serious
      - The model's fault is aimed at the project row inl_nominal (INL at tt on the nominal model run, at most 1 LSB), which reads the model bench's run that the agreement row already makes. ``make test`` runs the macro's configuration on six cores beside the leaf configurations, which run one after another on two, and Magic's output goes to a log under ``build/layout``.
-     - ``.ci/run`` on a clean clone took 20.7 minutes and 107 CPU-minutes on 8 cores, with every leaf drawn. The macro's rows took 13 minutes and its three planted faults 4.7 minutes, the model's fault 58 s of them. The leaves took 20 minutes one after another on their two cores, 17 of them in the drawn mirror's configuration, whose trim_block runs take about 500 s each.
+     - ``.ci/run`` on a clean clone took 20.7 minutes and 107 CPU-minutes on 8 cores, with every leaf drawn. The macro's rows took 13 minutes and its three planted faults 4.7 minutes, the model's fault 58 s of them. The leaves took 20 minutes one after another on their two cores, 17 of them in the drawn mirror's configuration, whose trim_block runs take about 500 s each. With the flat macro added, the model's mismatch samples no longer simulate the whole macro, the swapped-bit fault is aimed at a DC testbench of the codes (codes_dc, 17 to 22 s a corner, in place of the 280 s codes transient), and trim_block sweeps the trim code in one DC analysis (160 to 173 s a corner on the drawn mirror, from about 500 s). The clean-clone CI then took 28.5 minutes, 146 CPU-minutes and 17.9 GB at its peak, with the macro on four cores beside the flat macro and the leaves on two.
    * - DR-25
      - The noise bench added the filter's 4kT/R as one current across the whole chain of twelve resistors, although the resistors' own capacitance to the substrate makes the chain a distributed line at 1 kHz.
      - serious
      - A 1 TOhm probe resistor across each filter resistor makes .noise give that resistor's own transfer to OUT, and each resistor's 4kT/R is added through it with the kit's temperature coefficient applied to each resistor alone. The bench finds the resistors by their model in the configured gate filter, twelve on the schematic and 60 bars on the drawn filter, and orders them from GREF to GLINE.
-     - Noise rows, schematic and extracted, and the filter's own row (gate_filter configuration). A noise test checks the probes against nodal analysis of a three-segment chain whose last segment dominates. In the CI sign-off run the noise at 1 kHz is 1.83, 1.69 and 2.03 pA/rtHz at tt, ss_cold and ff_hot (filter, bias and drivers extracted with the array) and 1.87, 1.71 and 2.10 pA/rtHz on the schematics, 2.07 pA/rtHz at most with the filter drawn alone. The resistors' terms at 1 kHz grow by only 2% to 14% from the GREF end to the GLINE end, so the chain's own capacitance moves the total little at 1 kHz.
+     - Noise rows, schematic and extracted, and the filter's own row (gate_filter configuration). A noise test checks the probes against nodal analysis of a three-segment chain whose last segment dominates. In the CI sign-off run the noise at 1 kHz is 1.89, 1.76 and 2.08 pA/rtHz at tt, ss_cold and ff_hot (filter, bias and drivers extracted with the array) and 1.94, 1.79 and 2.15 pA/rtHz on the schematics, 2.11 pA/rtHz at most with the filter drawn alone, each with the bars' perimeter capacitance, which the kit's combined models leave out (note on the filter bars' perimeter capacitance). The resistors' terms at 1 kHz grow by only 2% to 14% from the GREF end to the GLINE end, so the chain's own capacitance moves the total little at 1 kHz.
    * - DR-26
      - The schematic figures swapped only the array back to its schematic, so with every leaf drawn noise_1khz_schematic and carry_dnl would run on extracted leaves, still labelled schematic.
      - minor
@@ -171,12 +171,12 @@ The plan was reviewed twice before design work by reviewers who had only the spe
      - The top-level route of GLINE between the filter and the array existed only in the flat macro, whose one locked row is the DC full scale, and the array's charge row read the array's own capacitors. A switched line run beside GLINE at the top level would put about 18 fC on it at every edge, and every row would still pass.
      - serious
      - The flat macro's configuration holds its own charge row, gline_charge_flat, at most 4 fC. It sums C(GLINE, X) (V_X(255) - V_X(0)) over every capacitor of the flat extraction, array and top level together, and adds C(GLINE, FAST) VDD for FAST's own edge. GLINE is labelled in the top cell, so the flat netlist keeps its name.
-     - gline_charge_flat at every corner: FLAT_CHARGE. The planted fault gline_top_unshielded draws GLINE's top-level route beside a switched line without its shield and reads FAULT_CHARGE.
+     - gline_charge_flat at every corner: 2.04, 1.96 and 2.15 fC at tt, ss_cold and ff_hot in the CI sign-off run, almost all from OUT through the array's own capacitors. The planted fault gline_top_unshielded draws GLINE's top-level route beside a switched line without its shield and reads 19.6 to 23.7 fC over the corners, while DRC and LVS still pass.
    * - DR-24
      - The parts add up to more than the 0.20 mm² first budgeted for the macro.
      - moderate
      - The budget is 0.25 mm² with an aspect ratio of at most 2. The filter lies on its side between the trim mirror and the array, and the bias and straps fill the column beside them.
-     - Project row macro_area and goal aspect_ratio in the flat configuration: 234,2XX um², 541.02 by 432.81 um, aspect ratio 1.25.
+     - Project row macro_area and goal aspect_ratio in the flat configuration: 234,162 um², 541.02 by 432.81 um, aspect ratio 1.25 (CI sign-off run).
    * - DR-28
      - The kit's rule capm.10 forbids a capm edge to straddle nwell, diff, tap, poly, li1 or met1, and neither signoff's deck nor Magic's rules hold it. The drawn bias had its MIM over M5, with 148 markers in the kit's form of the rule, while CI reported zero DRC errors. MIM over the trim mirror's strips would break it at every strip.
      - serious
@@ -186,7 +186,7 @@ The plan was reviewed twice before design work by reviewers who had only the spe
      - Raising C_gline to 250 pF needed MIM over the mirror or the array, which capm.10 and the array's own metal3 rule out, or 0.076 mm² more of MIM on field.
      - serious
      - C_gline stays as drawn, about 108 pF, and the noise rows keep their figures. The noise testbench now adds each filter bar's perimeter capacitance, which the kit's combined models leave out (note on the filter bars' perimeter capacitance).
-     - Noise rows at every corner: NOISE_FIGURES.
+     - Noise rows at every corner: 1.89, 1.76 and 2.08 pA/rtHz at 1 kHz at tt, ss_cold and ff_hot with the leaves extracted, and 1.94, 1.79 and 2.15 on the schematics (CI sign-off run), against 4 pA/rtHz.
    * - DR-30
      - The filter's MIM carries GLINE on its metal4 top plates with nothing above them, and Magic's LEF obstructs a layer only over its own paint, so an integrator's metal5 line across the plate would couple about 34 fF onto GLINE, 61 fC at every edge.
      - serious
@@ -196,7 +196,7 @@ The plan was reviewed twice before design work by reviewers who had only the spe
      - The full-scale bench ran two decks a corner, a 32-code sweep and the corner point, which on the flat macro would be two setups and 33 operating points, about 12 minutes a corner.
      - serious
      - One ngspice session a corner, in pipe mode. The production procedure reads each code that it visits once, since a DC reading repeats exactly, and the session then sets the circuit up again at the corner's supply and temperature for the code found. Both configurations use the same bench. The flat macro's configuration runs after the leaves'.
-     - full_scale_macro at every corner: FLAT_FS. Each flat run reads five codes and the corner point in about 3 minutes and 4.7 GB. CI_RECORD.
+     - full_scale_macro at every corner: 7.969, 7.962 and 7.974 uA at tt, ss_cold and ff_hot, trim code 12 at each (CI sign-off run). Each flat run reads five codes and the corner point in 168 to 202 s and 4.7 GB. The clean-clone CI took 28.5 minutes, 146 CPU-minutes and 17.9 GB of used memory at its peak.
    * - DR-32
      - With C_gline raised to 250 pF, the trim waits without FAST would be too short, and a good part near IREF 0.959 uA would be rejected.
      - serious

@@ -71,7 +71,7 @@ Each other leaf has a Magic script of its own under `layout/`, which shares a fe
 |---|---|---|---|
 | mirror_trim | 167 trim units as strips of 21 series gates under 21 shared poly columns, 0.69 um apart, the groups mirrored about the middle strip with two dummy strips at each end (every centroid offset 0.000 um), tap rows inside the stack for latch-up; the PMOS fold pairs common-centroid in the order P5 P1 P2 P5 P2 P1 P5, with the steering pairs and inverters beside them | 66,824 um² | trim step at most 1.5% (trim_block, the mirror alone) |
 | gate_filter | twelve 2035 um res_xhigh_po as 60 straight generator bars of 407 um in series (0.021 mm²), 39 MIM units of 30 x 30 um beside them (0.0351 mm² of capacitor on a 0.0374 mm² bottom plate, 1% over the MIM's budget of 0.037 mm², open in `signoff/pending`), the FAST switch in a deep n-well whose p-well is tapped to GREF, and its two inverters | 62,662 um² | output noise at 1 kHz at most 4 pA/rtHz (noise, each extracted bar's 4kT/R through its own transfer) |
-| bias_cascode | M5's three W 3.30 um segments stacked, with its 30 x 30 um MIM above them over field, so that no capm edge crosses diffusion, poly, li1 or metal1 (the kit's rule capm.10, note on the MIM over the cascode bias) | @@BIAS_AREA um² | compliance at most 0.5% (the macro with the array on its schematic) |
+| bias_cascode | M5's three W 3.30 um segments stacked, with its 30 x 30 um MIM above them over field, so that no capm edge crosses diffusion, poly, li1 or metal1 (the kit's rule capm.10, note on the MIM over the cascode bias) | 1,437 um² | compliance at most 0.5% (the macro with the array on its schematic) |
 | switch_driver | four columns, each a PMOS over its NMOS | 60 um² | settling of the 0-to-255 step within 3 us |
 
 The areas are each configuration's `CELL.area_um2` in the CI sign-off run, the bounding box of the GDS that Magic writes. The drawn leaves add 0.132 mm² to the array's 0.058 mm², so the blocks take about 0.19 mm², and the placed macro 0.234 mm². In the macro's configuration the filter, bias and drivers are simulated extracted with the array. The trim mirror stays on its schematic there, and that item is open in `signoff/pending`. With its strips extracted, each operating point of a macro testbench after a code change takes 6.7 s against 0.75 s, a transient about twice as long, and each run 4.7 GB against 1.9 GB, which would add about 275 CPU-minutes to CI (note on simulating the trim mirror unit by unit). Its schematic gives each branch of N units one chain whose segments take N as their multiplier. `spice/mirror_trim_units.py` types the drawn topology, every unit its own chain, from that netlist for LVS. The whole extracted macro, the drawn mirror included, is simulated in the flat configuration below.
@@ -80,31 +80,33 @@ The areas are each configuration's `CELL.area_um2` in the CI sign-off run, the b
 
 `signoff/meanta_macro.toml` lists the top cell alone, with its layout, the leaves' folders and the LEF, so DRC, LVS and extraction take the whole macro flat, about 5,300 devices. Its schematic is `spice/meanta.spice` over every leaf's netlist, the trim mirror typed unit by unit as drawn. Its testbenches include the flat extraction in place of the top level (`benches/macro_flat.spice`) and stay on ngspice's default solver, because KLU failed an operating point there (note on the operating points of the flat macro). The full-scale testbench is the same one as in the macro's configuration. It runs one ngspice session a corner, reads each code that the production search visits once, and then sets the circuit up again at the corner's supply and temperature for the code found: five codes and the corner point, about 3 minutes and 4.7 GB a corner on the flat macro. The charge testbench reads every capacitor of the flat extraction between GLINE and another net, so the top-level wiring counts as well as the array's, and adds FAST's own edge, C(GLINE, FAST) times VDD, because FAST is low at both codes. The configuration runs in its own stream on two cores beside the macro's and the leaves' (`make test`).
 
-| Row of the flat macro | Limit | Worst | Where |
+| Row of the flat macro (CI sign-off run, `signoff/meanta_macro.toml`) | Limit | Worst | Where |
 |---|---|---|---|
-| Full scale after trim, code 255, OUT at 0.9 V (the specification's, locked) | 7.88 to 8.12 uA | @@FLAT_FS_WORST | @@FLAT_FS_WHERE |
-| Charge onto GLINE for a 0-to-255 step, with FAST's edge | 4 fC | @@FLAT_CHARGE | ff_hot |
-| GLINE - GREF at the operating point, codes 255 and 0 | 20 uV | @@FLAT_OFFSET | |
-| Wiring on OUT, array and top level | 2 pF | @@OUT_WIRING | every corner |
+| Full scale after trim, code 255, OUT at 0.9 V (the specification's, locked) | 7.88 to 8.12 uA | 7.962 uA (7.969 at tt, 7.974 at ff_hot) | ss_cold |
+| Charge onto GLINE for a 0-to-255 step, with FAST's edge | 4 fC | 2.15 fC (1.96 at ss_cold, 2.04 at tt) | ff_hot |
+| GLINE - GREF at the operating point, codes 255 and 0 | 20 uV | 0.0033 uV | ff_hot |
+| Wiring on OUT, array and top level | 2 pF | 1.51 pF | every corner |
 | Area, width and height | 0.25 mm², 707.1 um | 0.2342 mm², 541.02 by 432.81 um | |
 | Aspect ratio (a goal of the configuration) | 2 | 1.25 | |
 
-The full-scale search ends on trim code @@FLAT_CODES. The planted fault of this configuration draws FAST's route beside GLINE's top-level bar without its shield, which still passes DRC and LVS, and puts @@FLAT_FAULT fC onto GLINE.
+The full-scale search ends on trim code 12 at every corner, as on the macro's configuration, and the flat full scale agrees with the macro's there to 0.004% (7.97410 against 7.97437 uA at ff_hot, equal to the printed digits at tt and ss_cold), so the drawn mirror and the top-level wiring move it by no more than that. The flat extraction holds no capacitor between GLINE and FAST, so FAST's edge adds nothing. The planted fault of this configuration draws FAST's route beside GLINE's top-level bar without its shield, which still passes DRC and LVS, and puts 19.6 to 23.7 fC onto GLINE over the corners.
 
 Magic's extraction counts the MIM's metal4 top plates over the metal3 bottom plate as about 3.2 pF of extra capacitance from GLINE to VSS, about 4.5% of the MIM, because the kit's Magic technology orders the MIM layer above metal5. The extracted filter therefore reads its resistor noise slightly low, and the schematic figure, which has no such term, is the higher of the two noise rows.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/meanta.toml` in one `.ci/run` on a clean clone of this design, except where a row names another run. In that configuration the drawn current array, gate filter, cascode bias and switch drivers are simulated as their extracted netlists with wiring capacitance, and the trim mirror as its xschem netlist with junction areas (Netlist column: extracted). The specification takes two rows from the schematics: their benches put every drawn leaf back on its schematic, the array with its estimated wire loads (schematic). Note that signoff labels every row "met on the schematic" and writes `schematic` in its `spec/values.csv`, although each run's cells file holds the extracted leaves; the Netlist column gives what each bench ran. Worst means the worst of the corners tt, ss_cold (ss, 1.62 V, -20 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C), or of 30 fixed-seed mismatch samples at tt where a row says so. The model rows come from the behavioural model fed with block runs of the extracted array and the trim mirror's schematic (model).
+Every figure below comes from `signoff run signoff/meanta.toml` in one `.ci/run` on a clean clone of this design, except where a row names another run. In that configuration the drawn current array, gate filter, cascode bias and switch drivers are simulated as their extracted netlists with wiring capacitance, and the trim mirror as its xschem netlist with junction areas (Netlist column: extracted). The specification takes two rows from the schematics: their benches put every drawn leaf back on its schematic, the array with its estimated wire loads (schematic). Note that signoff labels every row "met on the schematic" and writes `schematic` in its `spec/values.csv`, although each run's cells file holds the extracted leaves; the Netlist column gives what each bench ran. Worst means the worst of the corners tt, ss_cold (ss, 1.62 V, -20 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C), or of 30 fixed-seed mismatch samples at tt where a row says so. The model rows come from the behavioural model fed with block runs of the extracted array and the trim mirror's schematic (model). The rows marked flat come from `signoff run signoff/meanta_macro.toml` in the same CI run, on the whole macro extracted flat with the drawn trim mirror, and that configuration's values.csv labels them `layout`.
 
 | Row of the specification | Limit | Worst | Where | Netlist | Bench |
 |---|---|---|---|---|---|
 | Main function, codes 0, 1, 2, 4 ... 64, 127, 128, 255 | 1 LSB | 0.021 LSB | ff_hot | extracted | codes |
+| Main function at DC, codes 0, 1, 2, 4 ... 128 against code 255 (project row) | 1 LSB | 0.0097 LSB | ff_hot | extracted | codes_dc |
 | Full scale after trim, code 255, OUT at 0.9 V, IREF 1.00 uA | 7.88 to 8.12 uA | 7.962 uA (trim code 12) | ss_cold | extracted | fullscale |
+| Full scale after trim, the whole macro extracted flat (`signoff/meanta_macro.toml`) | 7.88 to 8.12 uA | 7.962 uA (trim code 12) | ss_cold | flat | fullscale |
 | Full scale after trim, IREF 0.80 uA (project row) | 7.88 to 8.12 uA | 8.024 uA (trim code 29) | ff_hot | extracted | fullscale |
 | Full scale after trim, IREF 1.20 uA (project row) | 7.88 to 8.12 uA | 7.961 uA (trim code 1) | ss_cold | extracted | fullscale |
-| Output noise at 1 kHz, code 255 | 4 pA/rtHz | 2.03 pA/rtHz | ff_hot | extracted | noise |
-| Output noise at 1 kHz, code 255 | 4 pA/rtHz | 2.10 pA/rtHz | ff_hot | schematic | noise |
+| Output noise at 1 kHz, code 255 | 4 pA/rtHz | 2.08 pA/rtHz | ff_hot | extracted | noise |
+| Output noise at 1 kHz, code 255 | 4 pA/rtHz | 2.15 pA/rtHz | ff_hot | schematic | noise |
 | Compliance, OUT 0.55 to 1.4 V | 0.5% | 0.014% | ff_hot | extracted | compliance |
 | Major-carry DNL, 30 samples | 0.8 LSB | 0.40 LSB | tt | schematic | carry |
 | Settling, 0 to 255, to 0.5 LSB of the DC value | 3 us | 1.56 us | ff_hot | extracted | settle |
@@ -116,27 +118,28 @@ Every figure below comes from `signoff run signoff/meanta.toml` in one `.ci/run`
 | Trim span, 30 samples, trim mirror alone (project row) | 22% | 22.25% | tt | schematic mirror | trim_block |
 | Trim reach, IREF 0.80 uA at code 31 and 1.20 uA at code 0, 30 samples (project rows) | 1% beyond 8.00 uA | 1.92% and 1.60% | tt | schematic mirror | trim_block |
 | Charge onto GLINE for a 0-to-255 step (project row) | 4 fC | 2.14 fC | ff_hot | extracted | gline_charge |
-| GLINE - GREF at the operating point, FAST low, codes 255 and 0 (project row) | 20 uV | 0.011 uV | tt | extracted | gline_charge |
-| Power-up to 0.5 LSB with FAST high (project row) | 1 ms | 0.334 ms | ss_cold | extracted | fast_power_up |
-| Step when FAST falls after power-up, and after a trim write (project rows) | 0.05 LSB | 0.0086 and 0.0079 LSB | ff_hot | extracted | fast_power_up |
+| Charge onto GLINE, every capacitor of the flat macro and FAST's edge (project row) | 4 fC | 2.15 fC | ff_hot | flat | gline_charge |
+| GLINE - GREF at the operating point, FAST low, codes 255 and 0 (project row) | 20 uV | 0.0091 uV | tt | extracted | gline_charge |
+| Power-up to 0.5 LSB with FAST high (project row) | 1 ms | 0.336 ms | ss_cold | extracted | fast_power_up |
+| Step when FAST falls after power-up, and after a trim write (project rows) | 0.05 LSB | 0.0087 and 0.0075 LSB | ff_hot | extracted | fast_power_up |
 | Endpoint INL, untrimmed (trim code 12, IREF 0.80 uA), 30 samples | 1 LSB | 0.256 LSB | tt | model | model |
 | Endpoint INL at the searched trim code (28 or 29), 30 samples | 1 LSB | 0.237 LSB | tt | model | model |
 | Endpoint INL on the nominal model at tt (project row) | 1 LSB | 0.00015 LSB | tt | model | model |
 | Model against transistors, full scale at the searched trim code | 1% | 0.0093% | ss_cold | model, extracted | model |
-| Noise at 10 Hz (stretch) | 15 pA/rtHz | 87.0 pA/rtHz, unmet | ff_hot | extracted | noise |
+| Noise at 10 Hz (stretch) | 15 pA/rtHz | 86.8 pA/rtHz, unmet | ff_hot | extracted | noise |
 | DNL over all codes at the searched trim code (stretch), 30 samples | 0.5 LSB | 0.311 LSB | tt | model | model |
 
-Each drawn leaf's configuration also ended SIGNOFF PASS in the same CI run, with zero DRC errors in the kit's KLayout deck and in Magic, an LVS match, and its own row: the array's compliance 0.014% at worst (`signoff/dac_array.toml`), the drawn mirror's trim step 1.439% (`signoff/mirror_trim.toml`, the mirror alone, extracted), the output noise at 1 kHz 2.07 pA/rtHz with the filter drawn (`signoff/gate_filter.toml`), the compliance 0.014% with the bias drawn (`signoff/bias_cascode.toml`) and the settling 1.33 us with the drivers drawn (`signoff/switch_driver.toml`), each the worst of the three corners. The macro's configuration ends SIGNOFF PASS. Its three planted faults are caught: CODE2 and CODE3 swapped give 4.0 LSB on main_function_typical, GLINE's trunk drawn beside D7's without its shield puts 22 to 28 fC onto GLINE, and two bit-6 cells drawn on bit 5's switch lines, with the generator following so that DRC and LVS still pass, give 2.0 LSB on inl_nominal.
+Each drawn leaf's configuration also ended SIGNOFF PASS in the same CI run, with zero DRC errors in the kit's KLayout deck and in Magic, an LVS match, and its own row: the array's compliance 0.014% at worst (`signoff/dac_array.toml`), the drawn mirror's trim step 1.439% (`signoff/mirror_trim.toml`, the mirror alone, extracted), the output noise at 1 kHz 2.11 pA/rtHz with the filter drawn (`signoff/gate_filter.toml`), the compliance 0.014% with the bias drawn (`signoff/bias_cascode.toml`) and the settling 1.33 us with the drivers drawn (`signoff/switch_driver.toml`), each the worst of the three corners. The flat macro's configuration ended SIGNOFF PASS with its DRC, LVS, LEF check and extraction (Flat sign-off). The macro's configuration ends SIGNOFF PASS. Its three planted faults are caught: CODE2 and CODE3 swapped give 4.0 LSB on main_function_dc, GLINE's trunk drawn beside D7's without its shield puts 22.3 to 27.5 fC onto GLINE, and two bit-6 cells drawn on bit 5's switch lines, with the generator following so that DRC and LVS still pass, give 2.0 LSB on inl_nominal. `make check-capm` found no capm.10 marker in any of the six drawn GDS files, and `make check-antenna` no violation on the top cell.
 
-`.ci/run` on a clean clone took 20.7 minutes of wall time and 107 CPU-minutes on 8 cores. The macro's configuration took 12.9 minutes for its rows and 4.7 for its three planted faults on six cores, and the five leaf configurations took 20 minutes one after another on two, 17 of them in the drawn mirror's, whose trim_block testbench sets up 3,507 extracted segments in about 500 s a corner. In the macro's configuration the codes testbench takes about 280 s a corner, fast_power_up 135 to 167 s, settle 65 to 75 s, supply 68 s, fullscale 39 to 48 s a run, model 36 to 55 s a run, trim 33 to 46 s, gline_charge 26 to 27 s, noise 17 to 20 s, compliance 15 to 44 s and carry 9 to 16 s a sample (times from the files of each run in the CI run's folder).
+`.ci/run` on a clean clone, with HOME an empty folder and nothing else running, took 28.5 minutes of wall time and 146 CPU-minutes on 8 cores, and the machine's used memory peaked at 17.9 GB (`free` sampled every 10 s). The macro's configuration took 26 minutes for its rows and 1.6 for its three planted faults on four cores. Beside it on two cores, the flat macro took 12.6 minutes (DRC 102 s, LVS and extraction 97 s, its rows 548 s and its fault 256 s), and then the five leaves took 14.2 minutes one after another, 6.1 of them in the drawn mirror's, whose trim_block testbench sweeps the trim code in 160 to 173 s a corner. In the macro's configuration the codes testbench takes 431 to 449 s a corner, fast_power_up 268 to 297 s, settle 107 to 129 s, supply 114 s, model 51 to 80 s a run, trim 33 to 41 s, compliance 23 to 68 s, noise 22 to 28 s, codes_dc 17 to 22 s, gline_charge 16 to 21 s, fullscale 16 to 26 s a run, carry 12 to 26 s a sample and trim_block 1 to 2 s a sample. On the flat macro fullscale takes 168 to 202 s a corner and gline_charge 82 to 103 s (times from the files of each run in the CI run's folder). The budget of 30 minutes and 150 CPU-minutes is nearly spent. Another clean-clone run of the same testbenches, with the leaves on a stream of their own, took 25.6 minutes and 130 CPU-minutes but peaked at 21.3 GB, which is why the leaves now follow the flat macro.
 
-The model's untrimmed and trimmed INL differ by 0.006 to 0.019 LSB in every sample, because the array's currents are taken at each trim code's own reference current. Its full scale agrees with the whole macro's to 0.0005% at tt, 0.0093% at ss_cold and 0.0039% at ff_hot, in the nominal runs. In a mismatch sample the macro draws its array's mismatch apart from the array-alone run, so the bench's fs_error_pct there compares two different arrays and no row reads it.
+The model's untrimmed and trimmed INL differ by 0.006 to 0.019 LSB in every sample, because the array's currents are taken at each trim code's own reference current. Its full scale agrees with the whole macro's to 0.0005% at tt, 0.0093% at ss_cold and 0.0039% at ff_hot, in the nominal runs. The mismatch samples do not simulate the whole macro, because its array would draw its mismatch apart from the array-alone run, so the two full scales would come from different arrays, and no row reads such a comparison.
 
-The noise bench adds each filter resistor's 4kT/R through that resistor's own transfer to OUT, which a 1 TOhm probe across it gives in .noise, because the kit's res_xhigh_po body is silent in .noise, and it applies the kit's temperature coefficient, which ngspice drops. At ff_hot the filter's terms are 1.30 pA/rtHz of the 2.03, from 60 extracted bars. The extracted figure is lower than the schematic one because the drawn array adds about 4 pF of wiring to the gate line, where the schematic estimate has 0.4 pF, and Magic counts about 3.2 pF more on the drawn MIM (Drawn leaves).
+The noise bench adds each filter resistor's 4kT/R through that resistor's own transfer to OUT, which a 1 TOhm probe across it gives in .noise, because the kit's res_xhigh_po body is silent in .noise, and it applies the kit's temperature coefficient, which ngspice drops. It also adds each bar's perimeter capacitance to the substrate, 2.3 to 2.8 pF over the 60 bars, which the kit's combined models leave out and Magic does not extract, and which makes the chain more distributed at 1 kHz, so the bars near GLINE reach OUT more strongly (note on the filter bars' perimeter capacitance). At ff_hot the filter's terms are 1.37 pA/rtHz of the 2.08. The extracted figure is lower than the schematic one because the drawn array adds about 4 pF of wiring to the gate line, where the schematic estimate has 0.4 pF, and Magic counts about 3.2 pF more on the drawn MIM (Drawn leaves).
 
-The 10 Hz noise is a stretch row of the specification, and it is missed: 87.0 pA/rtHz at ff_hot with the leaves extracted, 84.3 pA/rtHz of it from the filter resistors (CI run above). 10 Hz lies close to the filter's pole, 8.2 Hz at tt and 12.1 Hz at ff_hot, so the filter passes most of the resistor's noise there. With R unchanged, meeting the row would take 7.9 times the gate line's capacitance at tt and 10.1 times at ff_hot (about 1.0 nF in place of 98 pF, 0.45 mm² more cap_mim_m3_1), and with C unchanged it would take 60 times the resistance. The gate line's time constant would grow by the same factor; with FAST the trim waits would not (record of the noise split by block, `make noise-split`, run before the leaves were drawn).
+The 10 Hz noise is a stretch row of the specification, and it is missed: 86.8 pA/rtHz at ff_hot with the leaves extracted, 84.0 pA/rtHz of it from the filter resistors (CI run above). 10 Hz lies close to the filter's pole, 8.2 Hz at tt and 12.1 Hz at ff_hot, so the filter passes most of the resistor's noise there. With R unchanged, meeting the row would take 7.9 times the gate line's capacitance at tt and 10.1 times at ff_hot (about 1.0 nF in place of 98 pF, 0.45 mm² more cap_mim_m3_1), and with C unchanged it would take 60 times the resistance. The gate line's time constant would grow by the same factor; with FAST the trim waits would not (record of the noise split by block, `make noise-split`, run before the leaves were drawn).
 
-The corners were also crossed, outside CI, at ss with 1.62 V and 85 C, ff with 1.62 V and 85 C, ff with 1.98 V and -20 C, and with the passives against the transistors (ss_cold with low R and C, ff_hot with high R and C), with `make crossings` on the macro's configuration: the array, filter, bias and drivers extracted and the trim mirror on its schematic. Every binding row that it runs (trim step and span of the mirror alone, compliance, noise at 1 kHz, settling, supply current and full scale at the three references) holds at every crossing, all 33 runs passed, and the 10 Hz stretch row is missed at each, 88.8 pA/rtHz at worst at ff with -20 C. The array's source M2 keeps 79.9 mV or more above its saturation voltage and the cascode M4 57.4 mV or more at every corner and crossing (headroom testbench, schematic; least at ss_cold and at ff with 85 C). The record of corner crossings has each figure with its command. The fast-settle and gate-line rows are not crossed.
+The corners were also crossed, outside CI, at ss with 1.62 V and 85 C, ff with 1.62 V and 85 C, ff with 1.98 V and -20 C, and with the passives against the transistors (ss_cold with low R and C, ff_hot with high R and C), with `make crossings` on the macro's configuration: the array, filter, bias and drivers extracted and the trim mirror on its schematic. Every binding row that it runs (trim step and span of the mirror alone, compliance, noise at 1 kHz, settling, supply current and full scale at the three references) holds at every crossing, all 33 runs passed, and the 10 Hz stretch row is missed at each, 88.8 pA/rtHz at worst at ff with -20 C. The array's source M2 keeps 79.9 mV or more above its saturation voltage and the cascode M4 57.4 mV or more at every corner and crossing (headroom testbench, schematic; least at ss_cold and at ff with 85 C). The record of corner crossings has each figure with its command. The fast-settle and gate-line rows are not crossed. The crossings were run before the bias's MIM moved beside M5 and before the noise bench took the bars' perimeter capacitance, and they were not run again, nor on the flat macro.
 
 ## Using the project
 
@@ -163,7 +166,7 @@ You need the SKY130 PDK at `$PDK_ROOT`, ngspice, xschem, Magic, Netgen, KLayout,
 
 `meanta/trim.py` holds the tester's procedure. It waits 260 ms after power-up and 160 ms after each trial code. The gate line settles with a time constant of 13.1 ms at ff_hot, 19.3 ms at tt and 27.4 ms at ss_cold, and at ss_cold the output current needs 226 ms after power-up and 132 ms after the search's first write to come within 0.5 LSB (`make gate-line`, extracted array, record of power-up and trim settling). It searches the five bits from the MSB, measures the result and its upper neighbour, and keeps the one nearer 8.00 uA. A reading that is missing, not finite or outside 4 to 14 uA fails the part, and so does a search that ends on code 0 or 31 without bracketing the target. The chosen code is re-measured and must lie within 8.00 uA +/-1.1% before it is programmed. A failed part raises `TrimError`, and nothing is programmed for it. The procedure takes the tester's `measure`, `apply`, `program` and `wait` as callbacks.
 
-Give it a fifth callback, `fast`, that drives the FAST pin, and the procedure uses the fast-settle mode. It holds FAST high for 1 ms after power-up and for 0.3 ms after each trial code, lowers FAST and waits 0.1 ms before every reading, so no reading is ever taken with the filter bypassed. At ss_cold the output settles in 0.334 ms after power-up and 0.104 ms after a write of 16 trim codes with FAST high (fast_power_up testbench in the CI sign-off run, extracted leaves), so each hold keeps about three times the slowest settling. The waits of a whole trim, eight readings, add up to 4.3 ms with FAST against 1.54 s without it. A `fast` callback that raises fails the part, and nothing is programmed for it.
+Give it a fifth callback, `fast`, that drives the FAST pin, and the procedure uses the fast-settle mode. It holds FAST high for 1 ms after power-up and for 0.3 ms after each trial code, lowers FAST and waits 0.1 ms before every reading, so no reading is ever taken with the filter bypassed. At ss_cold the output settles in 0.336 ms after power-up and 0.096 ms after a write of 16 trim codes with FAST high (fast_power_up testbench in the CI sign-off run, extracted leaves), so each hold keeps about three times the slowest settling. The waits of a whole trim, eight readings, add up to 4.3 ms with FAST against 1.54 s without it. A `fast` callback that raises fails the part, and nothing is programmed for it.
 
 The trim resolution depends on the reference. From the trim law, near 8.00 uA one trim step is 8.00 uA / (54 + k), which is 1.20% at IREF 0.80 uA (code 29), 1.52% at 1.00 uA (code 12) and 1.82% at 1.20 uA (code 1). The procedure keeps the nearer of two codes, so the trim itself leaves at most 0.6%, 0.8% and 0.9% of error at those references.
 
