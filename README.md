@@ -76,9 +76,11 @@ Each other leaf has a Magic script of its own under `layout/`, which shares a fe
 
 The areas are each configuration's `CELL.area_um2` in the CI sign-off run, the bounding box of the GDS that Magic writes. The drawn leaves add 0.132 mm² to the array's 0.058 mm², so the blocks take about 0.19 mm², and the placed macro 0.234 mm². In the macro's configuration the filter, bias and drivers are simulated extracted with the array. The trim mirror stays on its schematic there, and that item is open in `signoff/pending`. With its strips extracted, each operating point of a macro testbench after a code change takes 6.7 s against 0.75 s, a transient about twice as long, and each run 4.7 GB against 1.9 GB, which would add about 275 CPU-minutes to CI (note on simulating the trim mirror unit by unit). Its schematic gives each branch of N units one chain whose segments take N as their multiplier. `spice/mirror_trim_units.py` types the drawn topology, every unit its own chain, from that netlist for LVS. The whole extracted macro, the drawn mirror included, is simulated in the flat configuration below.
 
+Magic's extraction counts the MIM's metal4 top plates over the metal3 bottom plate as about 3.2 pF of extra capacitance from GLINE to VSS, about 4.5% of the MIM, because the kit's Magic technology orders the MIM layer above metal5. The extracted filter therefore reads its resistor noise slightly low, and the schematic figure, which has no such term, is the higher of the two noise rows.
+
 ### Flat sign-off
 
-`signoff/meanta_macro.toml` lists the top cell alone, with its layout, the leaves' folders and the LEF, so DRC, LVS and extraction take the whole macro flat, about 5,300 devices. Its schematic is `spice/meanta.spice` over every leaf's netlist, the trim mirror typed unit by unit as drawn. Its testbenches include the flat extraction in place of the top level (`benches/macro_flat.spice`) and stay on ngspice's default solver, because KLU failed an operating point there (note on the operating points of the flat macro). The full-scale testbench is the same one as in the macro's configuration. It runs one ngspice session a corner, reads each code that the production search visits once, and then sets the circuit up again at the corner's supply and temperature for the code found: five codes and the corner point, about 3 minutes and 4.7 GB a corner on the flat macro. The charge testbench reads every capacitor of the flat extraction between GLINE and another net, so the top-level wiring counts as well as the array's, and adds FAST's own edge, C(GLINE, FAST) times VDD, because FAST is low at both codes. The configuration runs in its own stream on two cores beside the macro's and the leaves' (`make test`).
+`signoff/meanta_macro.toml` lists the top cell alone, with its layout, the leaves' folders and the LEF, so DRC, LVS and extraction take the whole macro flat, about 5,300 devices. Its schematic is `spice/meanta.spice` over every leaf's netlist, the trim mirror typed unit by unit as drawn. Its testbenches include the flat extraction in place of the top level (`benches/macro_flat.spice`) and stay on ngspice's default solver, because KLU failed an operating point there (note on the operating points of the flat macro). The full-scale testbench is the same one as in the macro's configuration. It runs one ngspice session a corner, reads each code that the production search visits once, and then sets the circuit up again at the corner's supply and temperature for the code found: five codes and the corner point, 168 to 202 s and 4.7 GB a corner on the flat macro in the CI run. The charge testbench reads every capacitor of the flat extraction between GLINE and another net, so the top-level wiring counts as well as the array's, and adds FAST's own edge, C(GLINE, FAST) times VDD, because FAST is low at both codes. In `make test` it runs on two cores beside the macro's configuration, ahead of the leaves, so that its 4.7 GB runs never meet a third heavy run.
 
 | Row of the flat macro (CI sign-off run, `signoff/meanta_macro.toml`) | Limit | Worst | Where |
 |---|---|---|---|
@@ -90,8 +92,6 @@ The areas are each configuration's `CELL.area_um2` in the CI sign-off run, the b
 | Aspect ratio (a goal of the configuration) | 2 | 1.25 | |
 
 The full-scale search ends on trim code 12 at every corner, as on the macro's configuration, and the flat full scale agrees with the macro's there to 0.004% (7.97410 against 7.97437 uA at ff_hot, equal to the printed digits at tt and ss_cold), so the drawn mirror and the top-level wiring move it by no more than that. The flat extraction holds no capacitor between GLINE and FAST, so FAST's edge adds nothing. The planted fault of this configuration draws FAST's route beside GLINE's top-level bar without its shield, which still passes DRC and LVS, and puts 19.6 to 23.7 fC onto GLINE over the corners.
-
-Magic's extraction counts the MIM's metal4 top plates over the metal3 bottom plate as about 3.2 pF of extra capacitance from GLINE to VSS, about 4.5% of the MIM, because the kit's Magic technology orders the MIM layer above metal5. The extracted filter therefore reads its resistor noise slightly low, and the schematic figure, which has no such term, is the higher of the two noise rows.
 
 ## Results
 

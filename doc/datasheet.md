@@ -101,7 +101,7 @@ The Netlist column gives what each testbench simulated. Extracted leaves means t
 | Step when FAST falls | 1 ms after power-up | 0.0044 | 0.0065 | 0.0087 | LSB | at most 0.05 | extracted leaves | meanta |
 | Step when FAST falls | 0.3 ms after a trim write from code 12 to 28 | 0.0039 | 0.0057 | 0.0075 | LSB | at most 0.05 | extracted leaves | meanta |
 
-The full-scale search ended on trim code 12 at IREF 1.00 uA, 29 at 0.80 uA and 1 at 1.20 uA, at every corner, and on code 12 at every corner on the flat macro. Only the flat macro's rows simulate the drawn trim mirror in the whole macro. Every other row of the macro simulates the mirror on its schematic, and the drawn mirror is simulated alone in its own configuration (largest trim step, drawn trim mirror). The model testbench found trim code 29 at every corner and gave 8.0175, 8.0094 and 8.0238 uA of full scale at tt, ss_cold and ff_hot, against 8.0175, 8.0086 and 8.0242 uA from the whole macro at the same code. Every binding row is met. Of the stretch rows of the specification (Stretch rows), the DNL over every code is met, and the noise at 10 Hz is not.
+The full-scale search ended on trim code 12 at IREF 1.00 uA, 29 at 0.80 uA and 1 at 1.20 uA, at every corner, and on code 12 at every corner on the flat macro. On the flat macro the full scale after trim is 7.969, 7.962 and 7.974 uA at tt, ss_cold and ff_hot, within 0.004% of the macro's figures with the mirror on its schematic. In the flat extraction OUT carries 1.51 pF of wiring, the array's and the top level's together, and GLINE couples 575 fF to nets other than VSS, 25.5 fF of it to nets that move between codes 0 and 255 (24.5 fF to OUT, which moves 80 mV through the amplifier's 10 kOhm) and none to FAST. Only the flat macro's rows simulate the drawn trim mirror in the whole macro. Every other row of the macro simulates the mirror on its schematic, and the drawn mirror is simulated alone in its own configuration (largest trim step, drawn trim mirror). The model testbench found trim code 29 at every corner and gave 8.0175, 8.0094 and 8.0238 uA of full scale at tt, ss_cold and ff_hot, against 8.0175, 8.0086 and 8.0242 uA from the whole macro at the same code. Every binding row is met. Of the stretch rows of the specification (Stretch rows), the DNL over every code is met, and the noise at 10 Hz is not.
 
 ## Fast settle
 

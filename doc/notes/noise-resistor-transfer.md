@@ -22,3 +22,5 @@ Both runs are `signoff sim signoff/meanta.toml noise --corner tt,ff_hot --sample
 | ff_hot | schematic | 96.56 | 89.71 | 94.21 | 86.89 | 2.104 | 2.104 |
 
 All figures are in pA/rtHz. At ss_cold, after the fix only, the bench gives 70.2 pA/rtHz at 10 Hz and 1.70 pA/rtHz at 1 kHz on the extracted array (`signoff sim signoff/meanta.toml noise --corner ss_cold --samples 0 --out build/signoff/records-noise-ss_cold -j 2`).
+
+A later cross-check found the testbench's figure at 1 kHz 2 to 5% low, and its filter term 6 to 22% low, because the kit's combined models give each bar only its area capacitance. The testbench now adds each bar's perimeter capacitance too (note on the filter bars' perimeter capacitance).
