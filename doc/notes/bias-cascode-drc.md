@@ -10,4 +10,4 @@ The segments were stacked on their bounding-box pitch of 4.18 um. The device gen
 
 ## Fix
 
-The segments are placed on a 4.40 um pitch. The facing strips then keep 0.22 um of poly and 0.38 um of local interconnect and contact spacing, and a metal1 patch over each seam joins the strips. The stack grows by 0.44 um, which is lost under the MIM.
+The segments are placed on a 4.40 um pitch. The facing strips then keep 0.22 um of poly and 0.38 um of local interconnect and contact spacing, and a metal1 patch over each seam joins the strips. The stack grows by 0.44 um, which was lost under the MIM while the MIM covered the stack. The MIM now sits above the stack (note on the MIM over the cascode bias), and the cell is that much taller.
