@@ -27,7 +27,8 @@ set ring_y 13.0
 set tie_y [expr {$ring_y - 0.65}]
 set mim_y 16.0
 
-proc via3 {x y} {
+# A via3 with metal pads barely larger than its contact, smaller than the shared via3's
+proc small_via3 {x y} {
     rect m3 [expr {$x - 0.21}] [expr {$y - 0.16}] [expr {$x + 0.21}] [expr {$y + 0.16}]
     rect m4 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
     rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
@@ -154,7 +155,7 @@ set stack_y [expr {($bar_bottom + $bar_top) / 2}]
 rect m2 [expr {$gline_x - 0.15}] $via_y [expr {$gline_x + 0.15}] [expr {$stack_y - 0.55}]
 via2 $gline_x [expr {$stack_y - 0.55}]
 rect m3 [expr {$gline_x - 0.21}] [expr {$stack_y - 0.8}] [expr {$gline_x + 0.21}] [expr {$stack_y + 0.16}]
-via3 $gline_x $stack_y
+small_via3 $gline_x $stack_y
 
 # Inverters NF1/PF1 and NF2/PF2
 lassign $inverter_x x1 x2

@@ -10,20 +10,6 @@ foreach leaf {mirror_trim gate_filter bias_cascode switch_driver} {
 }
 addpath ..
 
-# Magic cuts a via only where its contact area holds the cut and its border: 0.32 um for via3
-# and 1.18 um for via4
-proc via3 {x y} {
-    rect m3 [expr {$x - 0.21}] [expr {$y - 0.2}] [expr {$x + 0.21}] [expr {$y + 0.2}]
-    rect m4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-}
-
-proc via4 {x y} {
-    rect m4 [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x + 0.6}] [expr {$y + 0.6}]
-    rect m5 [expr {$x - 0.8}] [expr {$y - 0.8}] [expr {$x + 0.8}] [expr {$y + 0.8}]
-    rect via4 [expr {$x - 0.59}] [expr {$y - 0.59}] [expr {$x + 0.59}] [expr {$y + 0.59}]
-}
-
 # Stack vias from metal1 up to metal4 at one point
 proc stack {x y} {
     via1 $x $y
@@ -133,22 +119,32 @@ proc antenna_diode {name x y} {
     place $diode $x $y $name
 }
 
-# Switch-line slots of the named trunks, read from the via2 that joins each slot to its trunk:
-# net and height (array coordinates) of each slot
-proc trunk_slots {file trunks} {
+# Rectangles (um) that a .mag file paints on the named layers, in the cell's own coordinates
+proc mag_rects {file layers} {
     set channel [open $file]
     set lines [split [read $channel] \n]
     close $channel
-    set slots {}
+    set scale 0.01
+    set rects {}
     set layer ""
     foreach line $lines {
-        if {[regexp {^<< (\S+) >>} $line -> layer]} {
+        if {[regexp {^magscale (\d+) (\d+)} $line -> numerator denominator]} {
+            set scale [expr {0.01 * $numerator / $denominator}]
+        } elseif {[regexp {^<< (\S+) >>} $line -> layer]} {
             continue
+        } elseif {$layer in $layers && [string match "rect *" $line]} {
+            lappend rects [lmap value [lrange $line 1 4] {expr {$value * $scale}}]
         }
-        if {$layer ne "via2" || ![string match "rect *" $line]} {
-            continue
-        }
-        lassign [lmap value [lrange $line 1 4] {expr {$value * 0.005}}] x0 y0 x1 y1
+    }
+    return $rects
+}
+
+# Switch-line slots of the named trunks, read from the via2 that joins each slot to its trunk:
+# net and height (array coordinates) of each slot
+proc trunk_slots {file trunks} {
+    set slots {}
+    foreach rect [mag_rects $file via2] {
+        lassign $rect x0 y0 x1 y1
         foreach {net x} $trunks {
             if {abs(($x0 + $x1) / 2 - $x) < 0.01} {
                 lappend slots [list $net [expr {($y0 + $y1) / 2}]]
@@ -223,19 +219,9 @@ set trunk_top [expr {$array_y + [lindex [dict get $cell_labels(dac_array) OUT] 4
 # Free bands of metal2 across the array's switch-line trunks (array coordinates), read from the
 # array's own tracks and vias
 proc trunk_bands {file left right} {
-    set channel [open $file]
-    set lines [split [read $channel] \n]
-    close $channel
     set spans {}
-    set layer ""
-    foreach line $lines {
-        if {[regexp {^<< (\S+) >>} $line -> layer]} {
-            continue
-        }
-        if {$layer ni {metal2 via1 via2} || ![string match "rect *" $line]} {
-            continue
-        }
-        lassign [lmap value [lrange $line 1 4] {expr {$value * 0.005}}] x0 y0 x1 y1
+    foreach rect [mag_rects $file {metal2 via1 via2}] {
+        lassign $rect x0 y0 x1 y1
         if {$x1 > $left && $x0 < $right} {
             lappend spans [list $y0 $y1]
         }

@@ -28,6 +28,8 @@ xarr OUT VDD d0 d1 d2 d3 d4 d5 d6 d7 db0 db1 db2 db3 db4 db5 db6 db7 gline gref 
 * The mirror's TRIM tracks reach the steering inverters on metal3 alone, and the array's
 * switch-line slots of bits 0 to 4 reach their few switch gates on metal2 alone, so each track
 * and each slot has a diode. Bits 1 to 4 have a slot in each of the two middle rows.
+* At 2.25 um2 one diode lifts a net's limit from 400 to 5,350, above the worst slot's ratio of 4,272,
+* and adds about 2 fF to the line.
 xdant_trim0 VSS TRIM0 sky130_fd_pr__diode_pw2nd_05v5 area=2.25 perim=6
 xdant_trim1 VSS TRIM1 sky130_fd_pr__diode_pw2nd_05v5 area=2.25 perim=6
 xdant_trim2 VSS TRIM2 sky130_fd_pr__diode_pw2nd_05v5 area=2.25 perim=6

@@ -4,9 +4,11 @@ Meanta is an 8-bit current-sinking DAC hard macro on SKY130. It cancels ambient 
 
 ## Hard macro
 
-The macro is one top cell, `meanta`, 541.02 by 432.81 um (0.2342 mm², aspect ratio 1.25). The trim mirror lies along the bottom edge. The gate filter is turned on its side above it, so that the bar joining its MIM's top plates ends under the array's GLINE trunk, and the current array sits above the filter with its switch drivers on its left. The cascode bias, the GREF and VCAS risers and the supply straps fill the column on the right. GLINE runs 18.9 um at the top level, shielded by VSS, and a VSS plate on metal5 covers it and the whole MIM, so that no route of yours above the macro can couple onto the gate line. OUT runs 132.9 um on metal5 to its pin. Twenty-three of the kit's antenna diodes (sky130_fd_pr__diode_pw2nd_05v5, 1.5 by 1.5 um) sit beside the drivers and above the trim mirror, on the array's switch-line slots of bits 0 to 4 and on the TRIM tracks, whose long metal reaches small gates with no diffusion before metal3 (note on the antenna ratios of the top cell). The analog pins are on the right edge and the digital pins on the left edge, all on metal4.
+The macro is one top cell, `meanta`, 541.02 by 432.81 um (0.2342 mm², aspect ratio 1.25, the bounding box of its GDS in the CI sign-off run of `signoff/meanta_macro.toml`). The trim mirror lies along the bottom edge. The gate filter is turned on its side above it, so that the bar joining its MIM's top plates ends under the array's GLINE trunk, and the current array sits above the filter with its switch drivers on its left. The cascode bias, the GREF and VCAS risers and the supply straps fill the column on the right. GLINE runs 18.9 um at the top level (the drawing script's printout in `make layout`), shielded by VSS, and a VSS plate on metal5 covers it and the whole MIM, so that no route of yours above the macro can couple onto the gate line. OUT runs 132.9 um on metal5 to its pin. Twenty-three of the kit's antenna diodes (sky130_fd_pr__diode_pw2nd_05v5, 1.5 by 1.5 um) sit beside the drivers and above the trim mirror, on the array's switch-line slots of bits 0 to 4 and on the TRIM tracks, whose long metal reaches small gates with no diffusion before metal3 (note on the antenna ratios of the top cell). The analog pins are on the right edge and the digital pins on the left edge, all on metal4.
 
 ![Drawn macro: the trim mirror along the bottom, the gate filter on its side above it, the current array at the top with the drivers on its left](doc/macro.png)
+
+The pin positions are those of the LEF that `make layout` writes.
 
 | Pin | Edge | Position along the edge (um from the bottom) | Direction | Description |
 |---|---|---|---|---|

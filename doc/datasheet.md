@@ -27,7 +27,7 @@ The macro contains no logic. CODE and TRIM drive the transistor-level switch dri
 
 ## Pins
 
-Every pin is a metal4 rectangle on an edge of the macro, the analog pins on the right edge and the digital pins on the left. Positions are in um from the macro's lower-left corner, and the LEF gives each pin's exact rectangle and antenna areas.
+Every pin is a metal4 rectangle on an edge of the macro, the analog pins on the right edge and the digital pins on the left. Positions are in um from the macro's lower-left corner, read from the LEF that `make layout` writes, and the LEF gives each pin's exact rectangle and antenna areas.
 
 | Pin | Edge, position | Direction | Description |
 |---|---|---|---|
@@ -39,7 +39,7 @@ Every pin is a metal4 rectangle on an edge of the macro, the analog pins on the 
 | FAST | left, y 129.6 to 130.1 | input | High bypasses the gate-line filter, so the macro settles in well under a millisecond after power-up and after a trim write. Static CMOS levels. You must hold FAST low whenever OUT is measured or used. |
 | TRIM[4:0] | left, y 15.6 (TRIM4) down to 12.0 (TRIM0) | input | Full-scale trim code, TRIM[4] is the MSB. Static CMOS levels. The macro holds no trim storage, so you must drive these pins from your own register or fuses. |
 
-The macro is 541.02 by 432.81 um. Its LEF obstructs metal1 to metal5 over the whole macro outside the pins, and a VSS plate on metal5 covers the gate filter's MIM and the gate line's route between the filter and the array, so you may route over the macro only above metal5. The LEF gives each input pin's gate area (ANTENNAGATEAREA), so that your router can hold the antenna ratio of the wire that it adds. Inside the macro the kit's antenna diodes sit on the TRIM tracks and on the array's switch lines of bits 0 to 4, where Magic's antenna check of the top cell asked for them.
+The macro is 541.02 by 432.81 um (the bounding box of its GDS in the CI sign-off run of `signoff/meanta_macro.toml`, and its LEF's SIZE). Its LEF obstructs metal1 to metal5 over the whole macro outside the pins, and a VSS plate on metal5 covers the gate filter's MIM and the gate line's route between the filter and the array, so you may route over the macro only above metal5. The LEF gives each input pin's gate area (ANTENNAGATEAREA), so that your router can hold the antenna ratio of the wire that it adds. Inside the macro the kit's antenna diodes sit on the TRIM tracks and on the array's switch lines of bits 0 to 4, where Magic's antenna check of the top cell asked for them.
 
 ## Operating conditions
 
