@@ -156,7 +156,7 @@ The plan was reviewed twice before design work by reviewers who had only the spe
      - CI took about 30 minutes on 8 cores, 17 of them in the model's planted fault, which reran the 30-sample inl row on two cores. Four leaf configurations and their rows would push it far past that.
      - serious
      - The model's fault is aimed at the project row inl_nominal (INL at tt on the nominal model run, at most 1 LSB), which reads the model bench's run that the agreement row already makes. ``make test`` runs the macro's configuration on six cores beside the leaf configurations, which run one after another on two, and Magic's output goes to a log under ``build/layout``.
-     - ``.ci/run`` on a clean clone took 20.7 minutes and 107 CPU-minutes on 8 cores, with every leaf drawn. The macro's rows took 13 minutes and its three planted faults 4.7 minutes, the model's fault 58 s of them. The leaves took 20 minutes one after another on their two cores, 17 of them in the drawn mirror's configuration, whose trim_block runs take about 500 s each. With the flat macro added, the model's mismatch samples no longer simulate the whole macro, the swapped-bit fault is aimed at a DC testbench of the codes (codes_dc, 17 to 22 s a corner, in place of the 280 s codes transient), and trim_block sweeps the trim code in one DC analysis (160 to 173 s a corner on the drawn mirror, from about 500 s). The clean-clone CI then took 28.5 minutes, 146 CPU-minutes and 17.9 GB at its peak, with the macro on four cores beside the flat macro and the leaves on two.
+     - ``.ci/run`` on a clean clone took 20.7 minutes and 107 CPU-minutes on 8 cores, with every leaf drawn. The macro's rows took 13 minutes and its three planted faults 4.7 minutes, the model's fault 58 s of them. The leaves took 20 minutes one after another on their two cores, 17 of them in the drawn mirror's configuration, whose trim_block runs take about 500 s each. With the flat macro added, the model's mismatch samples no longer simulate the whole macro, the swapped-bit fault is aimed at a DC testbench of the codes (codes_dc, 17 to 22 s a corner, in place of the 280 s codes transient), and trim_block sweeps the trim code in one DC analysis (160 to 173 s a corner on the drawn mirror, from about 500 s). The clean-clone CI then took 23.5 to 28.5 minutes, 122 to 146 CPU-minutes and 17.9 to 18.6 GB at its peak in two runs, with the macro on four cores beside the flat macro and the leaves on two.
    * - DR-25
      - The noise bench added the filter's 4kT/R as one current across the whole chain of twelve resistors, although the resistors' own capacitance to the substrate makes the chain a distributed line at 1 kHz.
      - serious
@@ -196,7 +196,7 @@ The plan was reviewed twice before design work by reviewers who had only the spe
      - The full-scale bench ran two decks a corner, a 32-code sweep and the corner point, which on the flat macro would be two setups and 33 operating points, about 12 minutes a corner.
      - serious
      - One ngspice session a corner, in pipe mode. The production procedure reads each code that it visits once, since a DC reading repeats exactly, and the session then sets the circuit up again at the corner's supply and temperature for the code found. Both configurations use the same bench. The flat macro's configuration runs after the leaves'.
-     - full_scale_macro at every corner: 7.969, 7.962 and 7.974 uA at tt, ss_cold and ff_hot, trim code 12 at each (CI sign-off run). Each flat run reads five codes and the corner point in 168 to 202 s and 4.7 GB. The clean-clone CI took 28.5 minutes, 146 CPU-minutes and 17.9 GB of used memory at its peak.
+     - full_scale_macro at every corner: 7.969, 7.962 and 7.974 uA at tt, ss_cold and ff_hot, trim code 12 at each (CI sign-off run). Each flat run reads five codes and the corner point in 168 to 202 s and 4.7 GB. The clean-clone CI took 23.5 to 28.5 minutes, 122 to 146 CPU-minutes and 17.9 to 18.6 GB of used memory at its peak in two runs.
    * - DR-32
      - With C_gline raised to 250 pF, the trim waits without FAST would be too short, and a good part near IREF 0.959 uA would be rejected.
      - serious

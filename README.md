@@ -133,7 +133,7 @@ Every figure below comes from `signoff run signoff/meanta.toml` in one `.ci/run`
 
 Each drawn leaf's configuration also ended SIGNOFF PASS in the same CI run, with zero DRC errors in the kit's KLayout deck and in Magic, an LVS match, and its own row: the array's compliance 0.014% at worst (`signoff/dac_array.toml`), the drawn mirror's trim step 1.439% (`signoff/mirror_trim.toml`, the mirror alone, extracted), the output noise at 1 kHz 2.11 pA/rtHz with the filter drawn (`signoff/gate_filter.toml`), the compliance 0.014% with the bias drawn (`signoff/bias_cascode.toml`) and the settling 1.33 us with the drivers drawn (`signoff/switch_driver.toml`), each the worst of the three corners. The flat macro's configuration ended SIGNOFF PASS with its DRC, LVS, LEF check and extraction (Flat sign-off). The macro's configuration ends SIGNOFF PASS. Its three planted faults are caught: CODE2 and CODE3 swapped give 4.0 LSB on main_function_dc, GLINE's trunk drawn beside D7's without its shield puts 22.3 to 27.5 fC onto GLINE, and two bit-6 cells drawn on bit 5's switch lines, with the generator following so that DRC and LVS still pass, give 2.0 LSB on inl_nominal. `make check-capm` found no capm.10 marker in any of the six drawn GDS files, and `make check-antenna` no violation on the top cell.
 
-`.ci/run` on a clean clone, with HOME an empty folder and nothing else running, took 28.5 minutes of wall time and 146 CPU-minutes on 8 cores, and the machine's used memory peaked at 17.9 GB (`free` sampled every 10 s). The macro's configuration took 26 minutes for its rows and 1.6 for its three planted faults on four cores. Beside it on two cores, the flat macro took 12.6 minutes (DRC 102 s, LVS and extraction 97 s, its rows 548 s and its fault 256 s), and then the five leaves took 14.2 minutes one after another, 6.1 of them in the drawn mirror's, whose trim_block testbench sweeps the trim code in 160 to 173 s a corner. In the macro's configuration the codes testbench takes 431 to 449 s a corner, fast_power_up 268 to 297 s, settle 107 to 129 s, supply 114 s, model 51 to 80 s a run, trim 33 to 41 s, compliance 23 to 68 s, noise 22 to 28 s, codes_dc 17 to 22 s, gline_charge 16 to 21 s, fullscale 16 to 26 s a run, carry 12 to 26 s a sample and trim_block 1 to 2 s a sample. On the flat macro fullscale takes 168 to 202 s a corner and gline_charge 82 to 103 s (times from the files of each run in the CI run's folder). The budget of 30 minutes and 150 CPU-minutes is nearly spent. Another clean-clone run of the same testbenches, with the leaves on a stream of their own, took 25.6 minutes and 130 CPU-minutes but peaked at 21.3 GB, which is why the leaves now follow the flat macro.
+`.ci/run` on a clean clone, with HOME an empty folder and nothing else running, took 23.5 minutes of wall time and 122 CPU-minutes on 8 cores, and the machine's used memory peaked at 18.6 GB (`free` sampled every 10 s), at the last commit of this design. An earlier clean-clone run of the same testbenches, whose per-run times follow, took 28.5 minutes, 146 CPU-minutes and 17.9 GB, so the totals move by about a fifth with what the streams meet. In that run the macro's configuration took 26 minutes for its rows and 1.6 for its three planted faults on four cores. Beside it on two cores, the flat macro took 12.6 minutes (DRC 102 s, LVS and extraction 97 s, its rows 548 s and its fault 256 s), and then the five leaves took 14.2 minutes one after another, 6.1 of them in the drawn mirror's, whose trim_block testbench sweeps the trim code in 160 to 173 s a corner. In the macro's configuration the codes testbench takes 431 to 449 s a corner, fast_power_up 268 to 297 s, settle 107 to 129 s, supply 114 s, model 51 to 80 s a run, trim 33 to 41 s, compliance 23 to 68 s, noise 22 to 28 s, codes_dc 17 to 22 s, gline_charge 16 to 21 s, fullscale 16 to 26 s a run, carry 12 to 26 s a sample and trim_block 1 to 2 s a sample. On the flat macro fullscale takes 168 to 202 s a corner and gline_charge 82 to 103 s (times from the files of each run in the CI run's folder). The budget of 30 minutes and 150 CPU-minutes is nearly spent. Another clean-clone run of the same testbenches, with the leaves on a stream of their own, took 25.6 minutes and 130 CPU-minutes but peaked at 21.3 GB, which is why the leaves now follow the flat macro.
 
 The model's untrimmed and trimmed INL differ by 0.006 to 0.019 LSB in every sample, because the array's currents are taken at each trim code's own reference current. Its full scale agrees with the whole macro's to 0.0005% at tt, 0.0093% at ss_cold and 0.0039% at ff_hot, in the nominal runs. The mismatch samples do not simulate the whole macro, because its array would draw its mismatch apart from the array-alone run, so the two full scales would come from different arrays, and no row reads such a comparison.
 

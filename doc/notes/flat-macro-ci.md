@@ -15,4 +15,4 @@ The faults' builds, the goal and the echo loop were written for the hierarchical
 
 ## Fix
 
-The array's faults rebuild the array alone (`make build/layout/dac_array.mag`, and for the model's fault the typed array too). The size is held by the rows macro_width and macro_height, each at most 707.1 um, and the goal takes their ratio. The charge testbench has ngspice write each operating point whole as an ASCII raw file and reads it in Python, so a flat run takes 82 to 103 s. The leaves now run after the flat macro on its two cores, so that the flat runs never meet the mirror's. The next clean-clone run took 28.5 minutes and 146 CPU-minutes and peaked at 17.9 GB (`free` sampled every 10 s).
+The array's faults rebuild the array alone (`make build/layout/dac_array.mag`, and for the model's fault the typed array too). The size is held by the rows macro_width and macro_height, each at most 707.1 um, and the goal takes their ratio. The charge testbench has ngspice write each operating point whole as an ASCII raw file and reads it in Python, so a flat run takes 82 to 103 s. The leaves now run after the flat macro on its two cores, so that the flat runs never meet the mirror's. The next two clean-clone runs took 28.5 and 23.5 minutes and 146 and 122 CPU-minutes, and peaked at 17.9 and 18.6 GB (`free` sampled every 10 s).
